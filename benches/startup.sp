@@ -1,0 +1,28 @@
+startup: storage ramps from 0 V to the corner's level, PG must stay low to 1.65 V and end high
+
+.include $ROOT/spice/pmu.sp
+Xdut vstor vout pg tm 0 pmu
+Vstor vstor 0 pwl(0 0 {tramp} {vdd})
+Coutpad vout 0 0.5p
+Rload vout 0 1meg
+Cpg pg 0 5p
+Vtm tmsrc 0 0
+Rtm tmsrc tm 1k
+
+.tran 0.5u {tramp+800u} 0 {min(tramp/200,1u)}
+.save v(vstor) v(pg)
+
+.control
+run
+let below = v(vstor) lt 1.65
+let pg_below = v(pg)*below
+let pg_low_v = vecmax(pg_below)
+let tend = time[length(time)-1]
+let t0 = tend-20u
+meas tran pg_end avg v(pg) from=$&t0 to=$&tend
+meas tran vstor_end avg v(vstor) from=$&t0 to=$&tend
+let pg_end_ratio = pg_end/vstor_end
+echo "pg_low_v = $&pg_low_v"
+echo "pg_end_ratio = $&pg_end_ratio"
+.endc
+.end

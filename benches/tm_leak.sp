@@ -1,0 +1,29 @@
+tm_leak: current from storage into the PMU and the load switch with TM high and storage forced
+
+.include $ROOT/spice/pmu.sp
+Xdut vstor vout pg tm 0 pmu
+Vstor vstor 0 {vdd}
+Coutpad vout 0 0.5p
+Rload vout 0 1meg
+Cpg pg 0 5p
+Vtm tmsrc 0 2.5
+Rtm tmsrc tm 1k
+
+* The operating point in test mode has every block off, so the run starts settled.
+.tran 100n 40u
+.save i(vstor)
+
+.control
+run
+let iout = -i(vstor)
+meas tran iout_early avg iout from=10u to=20u
+meas tran iout_late avg iout from=30u to=40u
+let iout_na = iout_late*1e9
+let settle = abs(iout_late-iout_early)/abs(iout_late)
+if settle > 0.05
+  echo "tm_leak: current still moving by $&settle"
+  quit 1
+end
+echo "iout_na = $&iout_na"
+.endc
+.end

@@ -1,0 +1,55 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/lvstress.tcl [RUNLOG]   (default $SIGNOFF_DIR/run.log)
+# Prints lv_stress_v, the largest terminal-pair voltage over the lvpair: lines that
+# benches/include/lvpairs.tcl makes the deck print, and names the pair.
+
+namespace eval lvstress {}
+
+proc lvstress::measure {text} {
+    set expected ""
+    set worst ""
+    set count 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^lvpair_count:\s*(\S+)$} $line -> value]} {
+            if {![string is integer -strict $value]} {
+                error "bad pair count '$value'"
+            }
+            set expected $value
+        } elseif {[regexp {^lvpair:} $line]} {
+            if {[llength $line] != 3} {
+                error "lvpair line has [expr {[llength $line] - 1}] fields: $line"
+            }
+            lassign $line -> pair volts
+            if {![string is double -strict $volts] || $volts < 0} {
+                error "pair $pair: '$volts' is not a voltage"
+            }
+            incr count
+            if {$worst eq "" || $volts > [lindex $worst 1]} {
+                set worst [list $pair [expr {double($volts)}]]
+            }
+        }
+    }
+    if {$expected eq ""} {
+        error "no lvpair_count: line"
+    }
+    if {$count != $expected} {
+        error "$count lvpair lines, $expected expected"
+    }
+    return $worst
+}
+
+if {[info script] eq $argv0} {
+    set path [expr {[llength $argv] ? [lindex $argv 0] : [file join $::env(SIGNOFF_DIR) run.log]}]
+    if {[catch {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        lassign [lvstress::measure $text] pair volts
+    } message]} {
+        puts stderr "lvstress.tcl: $message"
+        exit 1
+    }
+    puts "worst lv pair: $pair"
+    puts [format "lv_stress_v = %.6g" $volts]
+}

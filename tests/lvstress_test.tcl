@@ -1,0 +1,8 @@
+source [file join $root scripts lvstress.tcl]
+
+expect_equal lv_worst_last {lvstress::measure [read_case lv_worst_last.log]} {0:c 1.2}
+expect_equal lv_worst_first {lvstress::measure [read_case lv_worst_first.log]} {0:c 1.2}
+expect_error lv_count_short {lvstress::measure [read_case lv_count_short.log]} {3 lvpair lines, 4 expected}
+expect_error lv_no_count {lvstress::measure [read_case lv_no_count.log]} {no lvpair_count}
+expect_error lv_garbled {lvstress::measure [read_case lv_garbled.log]} {not a voltage}
+expect_error lv_negative {lvstress::measure [read_case lv_negative.log]} {not a voltage}
