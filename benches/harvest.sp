@@ -2,7 +2,7 @@ harvest: whole chip at -14 dBm into 1 Mohm on VOUT, storage charged through the 
 
 .param pav_dbm=-14 freq=2.4g
 .param vs_pk={sqrt(8*50*1e-3*pwr(10,pav_dbm/10))}
-.param vstor0=1.70 vc0=0.30 va0=0.29
+.param vstor0=1.77 vc0=0.30 va0=0.29
 
 * SOURCE AND MATCH
 Vsrc src 0 sin(0 {vs_pk} {freq})
@@ -21,9 +21,10 @@ Rload vout 0 1meg
 Cpg pg 0 5p
 Vtm tmsrc 0 0
 Rtm tmsrc tm 1k
+Ctmpad tm 0 0.5p
 
 * PRESET
-* Storage starts below the rising threshold with the PMU at its operating point for that level,
+* Storage starts below the rising threshold (1.79 to 1.85 V over the corners) with the PMU at its operating point for that level,
 * as it is after milliseconds of charging. PG starts low.
 .include $ROOT/benches/include/chip_preset.inc
 .ic v(vstor)={vstor0} v(pg)=0

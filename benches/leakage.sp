@@ -21,9 +21,10 @@ let ileak = -i(vstor)
 meas tran ileak_early avg ileak from=4u to=6u
 meas tran ileak_late avg ileak from=8u to=10u
 let ileak_na = ileak_late*1e9
-let settle = abs(ileak_late-ileak_early)/abs(ileak_late)
-if settle > 0.02
-  echo "leakage: current still moving by $&settle between 5 us and 9 us"
+* settled: the two windows agree within 2% or 50 pA, a few thousandths of the 30 nA limit
+let moved = abs(ileak_late-ileak_early)
+if moved > 0.02*abs(ileak_late)+50e-12
+  echo "leakage: current still moving by $&moved A between 5 us and 9 us"
   quit 1
 end
 echo "ileak_na = $&ileak_na"

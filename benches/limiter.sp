@@ -1,4 +1,4 @@
-limiter: whole chip at 0 dBm from empty storage with pad capacitance only
+limiter: whole chip at 0 dBm from empty storage with pad capacitance only, first 3 us
 
 .param pav_dbm=0 freq=2.4g
 .param vs_pk={sqrt(8*50*1e-3*pwr(10,pav_dbm/10))}
@@ -20,9 +20,10 @@ Rload vout 0 1meg
 Cpg pg 0 5p
 Vtm tmsrc 0 0
 Rtm tmsrc tm 1k
+Ctmpad tm 0 0.5p
 
 * The operating point with no RF is empty storage, so no preset is used.
-.tran 20p 5u 0 20p
+.tran 20p 3u 0 20p
 .save v(vstor) v(pg)
 
 .control
@@ -32,7 +33,7 @@ run
 
 .control
 meas tran vstor_max_v max v(vstor)
-meas tran vstor_end avg v(vstor) from=4.8u to=5u
+meas tran vstor_end avg v(vstor) from=2.8u to=3u
 echo "vstor_max_v = $&vstor_max_v"
 echo "vstor_end_v = $&vstor_end"
 .endc

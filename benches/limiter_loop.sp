@@ -23,7 +23,7 @@ Xlim vstor pbias tmi tmb pg lim_in vref 0 limiter
 Vpg pg 0 {vreg}
 Vtmb tmb 0 {vreg}
 Vtmi tmi 0 0
-.nodeset v(pbias)={vreg-0.6} v(nbias)=0.55
+.nodeset v(vstor)={vreg} v(pbias)={vreg-0.6} v(nbias)=0.55
 
 * LOOP BREAK
 Lbreak tap_lim lim_in 1e9

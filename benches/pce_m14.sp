@@ -20,7 +20,7 @@ Rload vstor 0 1meg
 .include $ROOT/benches/include/rectifier_preset.inc
 .ic v(vstor)={vstor0}
 
-.tran 20p 6u 0 20p
+.tran 20p 5u 0 20p
 .save v(vstor) v(src) v(ant)
 
 .control

@@ -9,8 +9,11 @@ Rload vout 0 1meg
 Cpg pg 0 5p
 Vtm tmsrc 0 0
 Rtm tmsrc tm 1k
+Ctmpad tm 0 0.5p
 
-.tran 200n 2.6m 0 1u
+* the rhigh pull-down on TM sits at zero bias; a tighter charge tolerance keeps the solver through the PG edges
+.options chgtol=1e-16
+.tran 200n 2.6m 0 0.5u
 .save v(vstor) v(pg)
 
 .control

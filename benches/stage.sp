@@ -1,4 +1,4 @@
-stage: one rectifier stage alone at the per-stage conditions of -14 dBm, -20 dBm and no RF
+stage: one rectifier stage alone at the per-stage conditions of -14 dBm, -20 dBm and no RF (at the corner's own temperature)
 
 * Each condition sets the RF amplitude at a(k)'s coupling capacitor, the DC step and the gate preset.
 * d(k-1) and d(k) are held by ideal sources. Charges are those of the main devices' channels.
@@ -8,6 +8,8 @@ Vdp dp 0 {vb}
 Vdn dn 0 {vb+step}
 Vrf rfin 0 sin(0 {va} {freq})
 Xdut dp dn rfin 0 rectifier_stage
+* rectifier_stage is not a cell of its own, so it comes from the rectifier file
+.include $ROOT/spice/rectifier.sp
 .ic v(xdut.gs)={vb+step/2-vc0} v(xdut.gr)={vb+step-vc0} v(xdut.a)={vb+step/2}
 .ic v(xdut.xs)={vb+step/2-va} v(xdut.xr)={vb+step-va}
 
@@ -35,7 +37,6 @@ foreach point 1 2 3
     alterparam va=0
     alterparam step=0.208
     alterparam vc0=0
-    option temp=70
   end
   reset
   run

@@ -26,7 +26,7 @@ XMZ1 zen1 zen1 zen0 zen0 sg13_hv_pmos w=4u l=0.5u ; four steps hold storage near
 XMZ2 zen2 zen2 zen1 zen1 sg13_hv_pmos w=4u l=0.5u ; same as XMZ1
 XMZ3 zen3 zen3 zen2 zen2 sg13_hv_pmos w=4u l=0.5u ; same as XMZ1
 XMZ4 gate gate zen3 zen3 sg13_hv_pmos w=4u l=0.5u ; same as XMZ1
-XMPS pull gate vss vss sg13_hv_nmos w=0.5u l=0.45u ; weak diode, drains the kick charge in tens of us
+XMPS pull vstor vss vss sg13_hv_nmos w=0.3u l=20u ; about 1 Mohm, drains the kick charge; a diode here would mirror the stack current 800x into the shunt
 XMPD gate pgb pull vss sg13_hv_nmos w=0.5u l=0.45u ; switch only, XMPS limits the current
 
 * TEST MODE

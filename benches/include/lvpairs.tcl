@@ -12,13 +12,16 @@ proc lv_devices {path subckt} {
     set text [string map [list "\n+" " "] [read $handle]]
     close $handle
     set inside 0
+    set ports {}
     set devices {}
     foreach line [split $text \n] {
         set line [regsub {;.*$} $line ""]
         set words [split [regsub -all {\s+} [string trim $line] " "] " "]
         if {[string equal -nocase [lindex $words 0] .subckt]} {
             set inside [string equal [lindex $words 1] $subckt]
-            set ports [lrange $words 2 end]
+            if {$inside} {
+                set ports [lrange $words 2 end]
+            }
         } elseif {[string equal -nocase [lindex $words 0] .ends]} {
             set inside 0
         } elseif {$inside && [regexp {^sg13_lv_(n|p)mos$} [lindex $words 5]]} {

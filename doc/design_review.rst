@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
+finding below was worked as a concrete case. A second review of the plan later added cases R2-1 to R2-6.
+"Covered by" names the bench, row or run that exercises the case. Where nothing does yet, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Compensation from DC steps leaks 0.25 to 6 uA at 2.5 V, 70 C, fast_hot with no RF.
+     - Serious
+     - Vc comes from a per-device RF pump against a weak clamp and is zero without RF.
+     - rect_leakage (leakage bench), the stage bench's no-RF point, pce_m14dbm, vstor_m20dbm.
+   * - DR-2
+     - Main gates follow the wrong terminal through their overlaps.
+     - Serious
+     - A 198 fF hold capacitor ties each gate to its reverse-high terminal, over 10x the gate coupling.
+     - Stage bench (forward and reverse charge per cycle), pce_m14dbm.
+   * - DR-3
+     - PG hysteresis had the wrong sign.
+     - Serious
+     - The segment below tap_pg is shorted while PG is low.
+     - pg_hyst, pg_hyst_mc, and the edge count of the pgood bench (exactly one edge each way).
+   * - DR-4
+     - The limiter is too slow for 0 dBm on a bare pad.
+     - Serious
+     - A 10 pF bias-free kick onto the shunt gate and compensation capacitors across the divider legs.
+     - limiter_clamp and lv_stress (limiter bench, 5 us from empty storage).
+   * - DR-5
+     - The limiter's idle budget broke the 70 C row.
+     - Serious
+     - 11 nA at 27 C typical for amplifier and shunt.
+     - limiter_leak.
+   * - DR-6
+     - PG was not held low before bias exists.
+     - Serious
+     - A NAND pull-up gated by ready holds PG low without bias.
+     - startup_pg_low on both ramps.
+   * - DR-7
+     - A cold-start lock-up at -20 dBm could not be seen from a preset.
+     - Serious
+     - Vc from the RF swing.
+     - None yet. The cold start from 0 V at -20 dBm, slow_cold, is not built and is on the pending list.
+   * - DR-8
+     - A 2.8 V limiter level left no room under 3.0 V.
+     - Serious
+     - The limiter regulates at 2.75 V.
+     - limiter_clamp, limiter_leak.
+   * - DR-9
+     - The CPU budget did not fit.
+     - Serious
+     - Per-bench budgets, short forced-storage runs.
+     - The CI wall time in the README. The RF benches take about 190 s of CPU per simulated us, more than planned.
+   * - DR-10
+     - Model table points far from -14 dBm missed 3 pp.
+     - Serious
+     - Points at -15 and -13 dBm, interpolation in ln Irect.
+     - None yet. The model is not built.
+   * - DR-11
+     - The test-mode budget had no margin.
+     - Minor
+     - 0.4 nA margin, TM from its own source.
+     - tm_leak.
+   * - DR-12
+     - vref mismatch was missing from the PG budget.
+     - Minor
+     - 1.2% line and minimum areas (100, 42 and 90 um2 in vref).
+     - pg_rise_mc.
+   * - DR-13
+     - The divider's body capacitance was unmodelled.
+     - Minor
+     - cparasitic along the string, about 33 fF per Mohm.
+     - limiter_pm (limiter_loop uses the real divider), limiter_clamp.
+   * - DR-14
+     - The limiter had no enable.
+     - Minor
+     - The amplifier is enabled by PG.
+     - harvest, harvest_typical.
+   * - DR-15
+     - The start-up branch could run in test mode.
+     - Minor
+     - The branch is gated by tmb.
+     - tm_leak, startup_tm_release.
+   * - DR-16
+     - Input capacitance exceeded 0.5 pF.
+     - Minor
+     - Budgeted from the drawn widths. The schematic core measures about 0.50 pF at RFIN, 0.65 pF with the pad.
+     - pce_m14dbm and s11. The core target was not reset from the measured Cin, and PCE stays below 12%.
+   * - DR-17
+     - Gate nodes may not settle within the read window.
+     - Minor
+     - A weak clamp gives each gate a defined level with a time constant of a few us. The drift rule covers every gate.
+     - The drift check of scripts/pce.tcl in pce_m14 and vstor_m20.
+   * - R2-1
+     - 0 dBm arriving with storage already at 2.2 to 2.7 V: the kick sees too little movement and storage passes 3.0 V.
+     - Serious
+     - Not fixed. Development runs of the limiter with a 7 V, 15 kohm source reached 3.04 V from 2.5 V and 3.18 V from 2.7 V.
+     - None in the configuration yet. On the pending list.
+   * - R2-2
+     - A gate preset away from equilibrium, not the circuit, sets the PCE.
+     - Serious
+     - Two presets bracket the level (0.28 and 0.32 V), must agree within 0.5 points, and the lower is reported. The clamp defines the level.
+     - pce_m14dbm, vstor_m20dbm (scripts/pce.tcl and its tests).
+   * - R2-3
+     - PG released before vref settles latches high between the thresholds.
+     - Serious
+     - ready is delayed by a capacitor charged by Iu, and pgood adds its own release delay.
+     - pg_hold_tm and pg_hold_ramp (storage held at 1.72 V).
+   * - R2-4
+     - The 0 dBm run ends before the limiter loop takes over.
+     - Serious
+     - Not built. The limiter bench covers 5 us.
+     - None yet. The long PMU run with the rectifier's 0 dBm characteristic is on the pending list.
+   * - R2-5
+     - The limiter rings with a storage capacitance between a bare pad and 10 uF.
+     - Serious
+     - limiter_loop sweeps the outside capacitance at three points per decade up to each row's value and reports the worst margin.
+     - limiter_pm. The worst margin, 41.4 degrees at 220 nF and 1 uA at typical, is below 45 and the row is pending.
+   * - R2-6
+     - A logarithmic model table cannot follow a rectifier that drains storage.
+     - Serious
+     - Planned: signed-current tables from no RF to 0 dBm.
+     - None yet. The model is not built.
