@@ -16,7 +16,33 @@ maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for battery
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, run with
+`signoff sim signoff/maple_wick.toml BENCH --corner CORNER` on this revision. Rows that are not met stand in
+signoff/pending with their reasons.
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7% (presets disagree) | 2.7 / 4.8% | 6.0 / 6.2% | pce_m14 |
+| vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.30 / 0.41 V | 0.11 / 0.15 V | 0.54 / 0.58 V | vstor_m20 |
+| rect_leakage | reverse current, 2.5 V, 70 C | at most 30 nA | 1.28 nA | 0.49 nA | 9.08 nA | leakage |
+| harvest_typical | PG/storage at the end | at least 0.9 | 0 (storage 1.834 V) | | | harvest |
+| quiescent | current at 2.5 V, 27 C | at most 300 nA | 114 nA | | | quiescent |
+| limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak |
+| limiter_pm | worst phase margin | at least 45 deg | 41.4 deg | 39.3 deg | 44.6 deg | limiter_loop |
+| pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.801 V | 1.821 V | 1.760 V | pgood |
+| pg_hyst | PG hysteresis | at least 0.1 V | 0.203 V | 0.224 V | 0.181 V | pgood |
+| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.74 to 1.86 V | 1.76 to 1.88 V | 1.70 to 1.82 V, one sample stops | pgood |
+| startup_pg_low | highest PG below 1.65 V | at most 0.3 V | 0.8 mV | 0.9 mV | 1.5 mV | startup |
+| startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup |
+| startup_tm_release | PG/storage after TM falls | at least 0.9 | 1.0 | 1.0 | 1.0 | tm_release |
+| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.088 nA | 0.022 nA | 0.43 nA | tm_leak |
+| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | under 1 uV | under 1 uV | under 1 uV | pg_hold |
+
+Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The limiter_clamp and
+lv_stress rows (limiter bench) and model_pce are read by CI only; the model is not built.
+
+The single-stage results are in doc/rectifier_stage.md, and the design review table is doc/design_review.rst.
+
 
 ## Use
 
@@ -28,7 +54,7 @@ Run the tests (the Tcl measurement tests, then `signoff run` on every configurat
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. CI_TIME
+`.ci/run` installs what is missing and calls `make test`. A whole CI run takes about 80 minutes on 8 cores, most of it in the twelve RF transients (figure from the run of this revision; see the closing line of `.ci/run`).
 
 ## Tools
 
