@@ -16,16 +16,17 @@ maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for battery
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, run with
+Every figure below comes from the schematic (no layout is drawn yet) with the kit's models. The efficiency,
+storage and harvest figures are from the `.ci/run` of this revision (`signoff run`); the others are from
 `signoff sim signoff/maple_wick.toml BENCH --corner CORNER` on this revision. Rows that are not met stand in
 signoff/pending with their reasons.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7% (presets disagree) | 2.7 / 4.8% | 6.0 / 6.2% | pce_m14 |
-| vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.30 / 0.41 V | 0.11 / 0.15 V | 0.54 / 0.58 V | vstor_m20 |
+| pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7% (presets disagree) | 2.8 / 4.8% | 6.0 / 5.6% | pce_m14 |
+| vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.31 / 0.43 V | 0.13 / 0.18 V | 0.55 / 0.58 V | vstor_m20 |
 | rect_leakage | reverse current, 2.5 V, 70 C | at most 30 nA | 1.28 nA | 0.49 nA | 9.08 nA | leakage |
-| harvest_typical | PG/storage at the end | at least 0.9 | 0 (storage 1.834 V) | | | harvest |
+| harvest_typical | PG/storage at the end | at least 0.9 | 0 (storage 1.841 V, PG still low) | | | harvest |
 | quiescent | current at 2.5 V, 27 C | at most 300 nA | 114 nA | | | quiescent |
 | limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak |
 | limiter_pm | worst phase margin | at least 45 deg | 41.4 deg | 39.3 deg | 44.6 deg | limiter_loop |
