@@ -27,6 +27,9 @@ signoff/pending with their reasons.
 | vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.31 / 0.43 V | 0.13 / 0.18 V | 0.55 / 0.58 V | vstor_m20 |
 | rect_leakage | reverse current, 2.5 V, 70 C | at most 30 nA | 1.28 nA | 0.49 nA | 9.08 nA | leakage |
 | harvest_typical | PG/storage at the end | at least 0.9 | 0 (storage 1.841 V, PG still low) | | | harvest |
+| harvest | PG/storage at the end | at least 0.9 | 0 | 0 (storage 1.39 V) | 0.999 (preset above that corner's threshold) | harvest |
+| limiter_clamp | highest storage, 0 dBm, first 3 us | at most 3.0 V | 1.19 V | 1.25 V | 2.03 V | limiter |
+| lv_stress | largest sg13_lv terminal pair | at most 1.5 V | 0.94 V | 1.03 V | 1.05 V | limiter |
 | quiescent | current at 2.5 V, 27 C | at most 300 nA | 114 nA | | | quiescent |
 | limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak |
 | limiter_pm | worst phase margin | at least 45 deg | 41.4 deg | 39.3 deg | 44.6 deg | limiter_loop |
@@ -39,8 +42,7 @@ signoff/pending with their reasons.
 | tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.088 nA | 0.022 nA | 0.43 nA | tm_leak |
 | pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | under 1 uV | under 1 uV | under 1 uV | pg_hold |
 
-Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The limiter_clamp and
-lv_stress rows (limiter bench) and model_pce are read by CI only; the model is not built.
+Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The model is not built, so model_pce has no figure.
 
 The single-stage results are in doc/rectifier_stage.md, and the design review table is doc/design_review.rst.
 
@@ -55,7 +57,7 @@ Run the tests (the Tcl measurement tests, then `signoff run` on every configurat
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. A whole CI run takes about 80 minutes on 8 cores, most of it in the twelve RF transients (figure from the run of this revision; see the closing line of `.ci/run`).
+`.ci/run` installs what is missing and calls `make test`. A whole `.ci/run` from a fresh clone with an empty HOME took 4603 s (77 minutes) on 8 cores and ended SIGNOFF OPEN. Most of it goes to the twelve RF transients, about 190 CPU-seconds per simulated microsecond each, so a 2-core machine would need over three hours.
 
 ## Tools
 
