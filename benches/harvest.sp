@@ -24,7 +24,8 @@ Rtm tmsrc tm 1k
 Ctmpad tm 0 0.5p
 
 * PRESET
-* Storage starts below the rising threshold (1.79 to 1.85 V over the corners) with the PMU at its operating point for that level,
+* Storage starts at 1.77 V, below the rising threshold at typical (1.80 V) and slow_cold (1.82 V) but just above
+* it at fast_hot (1.76 V), with the PMU at its operating point for that level,
 * as it is after milliseconds of charging. PG starts low.
 .include $ROOT/benches/include/chip_preset.inc
 .ic v(vstor)={vstor0} v(pg)=0

@@ -19,8 +19,7 @@ Ctmpad tm 0 0.5p
 
 * Storage rises from 0 V so the reference starts as it does in use, and the current is read with PG high.
 * Above PG the rise is slower than the amplifier's slew (about 0.6 V/ms), so the kick leaves the shunt off.
-* the rhigh pull-down on TM sits at zero bias; a tighter charge tolerance keeps the solver through the PG edges
-.options chgtol=1e-16
+.include $ROOT/benches/include/pmu_solver.inc
 .tran 1u 6m 0 2u
 .save i(vmeter) v(pg) v(vstor)
 

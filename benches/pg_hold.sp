@@ -1,6 +1,6 @@
 pg_hold: storage held between the falling and rising PG thresholds, PG must stay low
 
-* 1.72 V lies between the thresholds at every corner (rising 1.79 to 1.85 V, falling near 1.60 to 1.62 V).
+* 1.72 V lies between the thresholds at every corner (rising 1.76 to 1.82 V, falling 1.58 to 1.60 V).
 * First run: TM falls with storage held, so the reference, vref and the divider all start from test mode.
 * Second run: storage ramps from 0 V in 10 us and stops at 1.72 V.
 .param mode=1 vhold=1.72
@@ -15,8 +15,7 @@ Vtm tmsrc 0 pwl(0 {mode == 1 ? 2.5 : 0} 20u {mode == 1 ? 2.5 : 0} 20.01u 0)
 Rtm tmsrc tm 1k
 Ctmpad tm 0 0.5p
 
-* the rhigh pull-down on TM sits at zero bias; a tighter charge tolerance keeps the solver through the PG edges
-.options chgtol=1e-16
+.include $ROOT/benches/include/pmu_solver.inc
 .tran 0.2u 600u 0 0.5u
 .save v(pg) v(vstor)
 

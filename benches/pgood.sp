@@ -11,8 +11,7 @@ Vtm tmsrc 0 0
 Rtm tmsrc tm 1k
 Ctmpad tm 0 0.5p
 
-* the rhigh pull-down on TM sits at zero bias; a tighter charge tolerance keeps the solver through the PG edges
-.options chgtol=1e-16
+.include $ROOT/benches/include/pmu_solver.inc
 .tran 200n 2.6m 0 0.5u
 .save v(vstor) v(pg)
 

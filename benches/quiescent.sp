@@ -21,8 +21,7 @@ Ctmpad tm 0 0.5p
 * The operating point may pick the reference's zero-current state, so storage rises from 0 V and the
 * current is read once PG has been high for a while. Above PG the rise is slower than the limiter
 * amplifier's slew (about 0.6 V/ms), so the kick capacitor leaves the shunt off.
-* the rhigh pull-down on TM sits at zero bias; a tighter charge tolerance keeps the solver through the PG edges
-.options chgtol=1e-16
+.include $ROOT/benches/include/pmu_solver.inc
 .tran 1u 6m 0 2u
 .save i(vstor) v(pg) v(vstor)
 

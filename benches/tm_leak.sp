@@ -11,8 +11,7 @@ Rtm tmsrc tm 1k
 Ctmpad tm 0 0.5p
 
 * The operating point in test mode has every block off, so the run starts settled.
-* the rhigh pull-down on TM sits at zero bias; a tighter charge tolerance keeps the solver through the PG edges
-.options chgtol=1e-16
+.include $ROOT/benches/include/pmu_solver.inc
 .tran 100n 40u
 .save i(vstor)
 
