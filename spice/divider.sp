@@ -18,7 +18,7 @@ XRa11 u10 tap_pg vss rhigh w=0.5u l=198.8u b=4
 XRh tap_pg hys vss rhigh w=0.5u l=104.35u b=3     ; 1.35 Mohm hysteresis segment, 150 mV at the storage node
 XRb hys tap_lim vss rhigh w=0.5u l=232.2u b=4         ; 3.76 Mohm
 XRc1 tap_lim lim1 vss rhigh w=0.5u l=229.4u b=4       ; 2 x 3.72 Mohm below tap_lim
-XRc2 lim1 vss vss rhigh w=0.5u l=229.4u b=4
+XRc2 lim1 vss vss rhigh w=0.5u l=229.4u b=4        ; second half of the bottom leg
 
 * BODY CAPACITANCE
 * The rhigh model carries none. About 33 fF per Mohm, lumped at the joints.
@@ -47,7 +47,7 @@ XCc tap_lim vss cap_cmim w=17.9u l=17.9u      ; 0.48 pF
 * HYSTERESIS SWITCH
 * Shorts the segment below tap_pg while PG is low, so the tap ratio rises once PG is high.
 XMpi pgb pg vstor vstor sg13_hv_pmos w=0.5u l=1u  ; long for low leakage, drives one gate
-XMni pgb pg vss vss sg13_hv_nmos w=0.5u l=1u
+XMni pgb pg vss vss sg13_hv_nmos w=0.5u l=1u      ; matches XMpi
 XMh tap_pg pgb hys vss sg13_hv_nmos w=1u l=0.45u  ; tens of kohm against 1.35 Mohm
 
 * TEST-MODE CUT-OFF
@@ -55,7 +55,7 @@ XMh tap_pg pgb hys vss sg13_hv_nmos w=1u l=0.45u  ; tens of kohm against 1.35 Mo
 * falls the taps come up through the compensated divider from below vref, and PG cannot be set by a tap that
 * is still discharging from the storage level.
 XMti tmi_local tmb vstor vstor sg13_hv_pmos w=0.5u l=1u  ; local tmi, drives one gate
-XMtn tmi_local tmb vss vss sg13_hv_nmos w=0.5u l=1u
+XMtn tmi_local tmb vss vss sg13_hv_nmos w=0.5u l=1u  ; matches XMti
 XMcut top tmi_local vstor vstor sg13_hv_pmos w=2u l=0.45u  ; kohms when on against 48 Mohm
 Xwtop top vss cparasitic c=5f
 

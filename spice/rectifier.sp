@@ -24,11 +24,11 @@ Xwxs xs vss cparasitic c=2f
 XMr dn gr a dn sg13_lv_pmos w=16u l=0.13u ng=4     ; same size as the shunt, both carry the stage current
 XHr gr dn cap_cmim w=11.5u l=11.5u                   ; 198 fF, holds gr to d(k) against the gate overlap to a(k)
 Xwhr gr vss cparasitic c=3f
-XAr gr a dn dn sg13_hv_pmos w=0.3u l=0.45u
-XKr dn gr gr dn sg13_lv_pmos w=0.15u l=10u
-XPr a xr cap_cmim w=6u l=6u
-XD1r dn dn xr dn sg13_lv_pmos w=2u l=0.13u
-XD2r xr xr gr dn sg13_lv_pmos w=2u l=0.13u
+XAr gr a dn dn sg13_hv_pmos w=0.3u l=0.45u           ; as XAs, for the series device
+XKr dn gr gr dn sg13_lv_pmos w=0.15u l=10u            ; as XKs
+XPr a xr cap_cmim w=6u l=6u                          ; as XPs, driven by the a(k) to d(k) swing
+XD1r dn dn xr dn sg13_lv_pmos w=2u l=0.13u           ; clamps the top of xr to d(k)
+XD2r xr xr gr dn sg13_lv_pmos w=2u l=0.13u           ; pulls gr to the bottom of xr
 Xwxr xr vss cparasitic c=2f
 
 .ends rectifier_stage
