@@ -24,28 +24,37 @@ Rtm tmsrc tm 1k
 Ctmpad tm 0 0.5p
 
 * PRESET
-* Storage starts at 1.77 V, below the rising threshold at typical (1.80 V) and slow_cold (1.82 V) but just above
-* it at fast_hot (1.76 V), with the PMU at its operating point for that level,
-* as it is after milliseconds of charging. PG starts low.
+* Storage starts at 1.77 V, below the rising threshold at typical (1.79 V on the pgood bench, about 1.775 V at
+* DC) and slow_cold (1.80 V) but above it at fast_hot (1.75 V), with the PMU at its operating point for that
+* level, as it is after milliseconds of charging. PG starts low.
 .include $ROOT/benches/include/chip_preset.inc
 .ic v(vstor)={vstor0} v(pg)=0
 
-.tran 20p 5u 0 20p
+* With the 50 pF reservoir on storage, the rectifier's spare current of about 0.2 uA near 1.78 V at typical
+* brings storage through the threshold after about 5 us, so the run lasts 8 us.
+.tran 20p 8u 0 20p
 .save v(vstor) v(pg) v(vout) v(src)
 
 .control
 run
-meas tran vstor_end avg v(vstor) from=4.9u to=5u
-meas tran pg_end avg v(pg) from=4.9u to=5u
+meas tran vstor_end avg v(vstor) from=7.9u to=8u
+meas tran pg_end avg v(pg) from=7.9u to=8u
+* PG must start low and rise within the run: PG at 1 us and the time PG spends above half of storage
+meas tran pg_1us find v(pg) at=1u
+let pg_is_high = v(pg) > 0.5*v(vstor)
+meas tran pg_high_time integ pg_is_high from=0 to=8u
+let pg_high_us = pg_high_time*1e6
 * 240 whole RF cycles for the chip's PCE on VOUT
 let pout = v(vout)*v(vout)/1e6
 let pav = v(src)*v(src)/200
-meas tran pout_end avg pout from=4.9u to=5u
-meas tran pav_end avg pav from=4.9u to=5u
+meas tran pout_end avg pout from=7.9u to=8u
+meas tran pav_end avg pav from=7.9u to=8u
 let pce_pct = 100*pout_end/pav_end
 let pg_ratio = pg_end/vstor_end
 echo "pce_pct = $&pce_pct"
 echo "vstor_end_v = $&vstor_end"
 echo "pg_ratio = $&pg_ratio"
+echo "pg_1us_v = $&pg_1us"
+echo "pg_high_us = $&pg_high_us"
 .endc
 .end

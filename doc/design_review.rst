@@ -27,7 +27,7 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - DR-3
      - PG hysteresis had the wrong sign.
      - Serious
-     - The segment below tap_pg is shorted while PG is low.
+     - The segment below tap_pg is shorted while PG is low, and an 18 fF capacitor from PG to tap_pg applies the step at the PG edge, before the string's 4 us time constant (doc/failures/pg_edge_storage_dip.md).
      - pg_hyst, pg_hyst_mc, and the edge count of the pgood bench (exactly one edge each way).
    * - DR-4
      - The limiter is too slow for 0 dBm on a bare pad.
@@ -77,8 +77,8 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - DR-13
      - The divider's body capacitance was unmodelled.
      - Minor
-     - cparasitic along the string, about 33 fF per Mohm.
-     - limiter_pm (limiter_loop uses the real divider), limiter_clamp.
+     - cparasitic along the string, about 33 fF per Mohm, and edge compensation matched to it: every tap and joint has capacitors from the top and to vss in its resistive ratio, and the upper leg is graded (doc/failures/divider_edge_droop.md).
+     - divider_edge_min and divider_edge_max (divider_step bench: a storage step must reach the taps at 0.75 to 1.25 of their ratio), limiter_pm (limiter_loop uses the real divider), limiter_clamp.
    * - DR-14
      - The limiter had no enable.
      - Minor

@@ -1,7 +1,7 @@
 .subckt pgood vstor pbias tmi tmb ready tap_pg vref pg vss
 
 * INPUT STAGE
-XMT tail pbias vstor vstor sg13_hv_pmos w=2u l=5u ; 2 Iu tail
+XMT tail pbias vstor vstor sg13_hv_pmos w=4u l=5u ; 4 Iu tail
 XM1 mirror tap_pg tail tail sg13_hv_pmos w=4u l=2u ; 8 um2 pair, bulk on tail for headroom at 1.1 V
 XM2 stage1 vref tail tail sg13_hv_pmos w=4u l=2u ; matched to XM1
 XM3 mirror mirror vss vss sg13_hv_nmos w=1u l=4u ; long load for matching
@@ -9,7 +9,7 @@ XM4 stage1 mirror vss vss sg13_hv_nmos w=1u l=4u ; matched to XM3
 
 * SECOND STAGE
 * Mirror diode sits on the tap_pg side. A starved input stage then leaves stage1 low and stage2 high, which means PG low.
-XM6 stage2 pbias vstor vstor sg13_hv_pmos w=2u l=5u ; 2 Iu load
+XM6 stage2 pbias vstor vstor sg13_hv_pmos w=4u l=5u ; 4 Iu load
 XM5 stage2 stage1 vss vss sg13_hv_nmos w=1u l=2u ; twice the W/L of XM4 at twice the current, small gate for fast stage1
 
 * TEST MODE CLAMPS
@@ -46,6 +46,14 @@ XMN9 nand_low ready vss vss sg13_hv_nmos w=1u l=0.5u ; stack, as XMN8
 * PG DRIVER
 XMP10 pg pg_b vstor vstor sg13_hv_pmos w=4u l=0.5u ; 5 pF to 90 % in well under 2 us at 1.8 V
 XMN10 pg pg_b vss vss sg13_hv_nmos w=2u l=0.5u ; half of XMP10, PG fall is not critical
+
+* RESERVOIR
+* The chip's own storage node is about 5 pF. Without this, charging PG's 5 pF pulled a bare storage pad from
+* 1.82 V to 1.08 V and PG fell again (doc/failures/pg_edge_storage_dip.md).
+XCR1 vstor vss cap_cmim w=91u l=91u ; reservoir, 4 x 12.4 pF: PG's 5 pF edge takes 9 pC, a 0.15 V dip on a bare storage pad
+XCR2 vstor vss cap_cmim w=91u l=91u ; as XCR1
+XCR3 vstor vss cap_cmim w=91u l=91u ; as XCR1
+XCR4 vstor vss cap_cmim w=91u l=91u ; as XCR1
 
 * WIRING
 XCW1 tap_pg vss cparasitic c=3f ; input route

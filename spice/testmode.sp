@@ -1,8 +1,9 @@
 .subckt testmode tm vstor vout tmi tmb vss
 
 * TM PULL-DOWN
-XRpd tm vss vss rhigh w=0.5u l=103u b=2           ; 1.0 Mohm, keeps an open pin within millivolts of vss
-XCpd tm vss cparasitic c=33f                      ; rhigh body, about 620 squares
+* A long NMOS rather than rhigh. The kit's rhigh held at exactly 0 V across stopped mismatch runs with a
+* timestep too small at this pin, and a pin that is driven low sits there for the whole run.
+XMpd tm vstor vss vss sg13_hv_nmos w=0.3u l=20u   ; 0.3 to 2 Mohm from 2.5 to 1 V of storage, draws only from the TM driver
 
 * FIRST INVERTER
 * The tester drives TM to 2.5 V while vstor can sit at 3.0 V, so this PMOS is

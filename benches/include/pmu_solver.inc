@@ -1,3 +1,3 @@
-* The rhigh pull-down on TM sits at zero bias in these benches; a tighter charge tolerance keeps the
-* solver through the PG edges (doc/failures/pgood_mismatch_timestep.md).
-.options chgtol=1e-16
+* A tight charge tolerance and truncation-error limit keep the solver through the PG edges, where mismatch
+* samples otherwise stopped with a timestep too small (doc/failures/pgood_mismatch_timestep.md).
+.options chgtol=1e-16 trtol=1
