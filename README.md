@@ -44,12 +44,17 @@ signoff/pending with their reasons.
 
 Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The model is not built, so model_pce has no figure.
 
+The pgood block carries a 50 pF reservoir on storage, so that PG's own 5 pF edge does not pull a bare storage
+pad below the falling threshold (doc/failures/pg_edge_storage_dip.md). The TM pull-down is a long sg13_hv NMOS
+rather than the plan's rhigh resistor (doc/failures/pgood_mismatch_timestep.md).
+
 The single-stage results are in doc/rectifier_stage.md, and the design review table is doc/design_review.rst.
 
 
 ## Use
 
-Run the whole chip at -14 dBm at the typical corner and print PCE on VOUT, the storage level and PG over storage:
+Run the whole chip at -14 dBm at the typical corner and print PCE on VOUT, the storage level and PG over storage
+(an 8 us RF run, about an hour of one core):
 
     make chip
 
