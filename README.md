@@ -16,33 +16,39 @@ maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for battery
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) with the kit's models. The efficiency,
-storage and harvest figures are from the `.ci/run` of this revision (`signoff run`); the others are from
-`signoff sim signoff/maple_wick.toml BENCH --corner CORNER` on this revision. Rows that are not met stand in
-signoff/pending with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, in the `.ci/run` of
+revision 426ad93 from a fresh clone (`signoff run signoff/maple_wick.toml`, all three corners). Rows that are not
+met stand in signoff/pending with their reasons.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7% (presets disagree) | 2.8 / 4.8% | 6.0 / 5.6% | pce_m14 |
+| pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7%, no figure (lower preset drifts 1.26 mV/us) | 2.8 / 4.8% | 6.0 / 5.6% | pce_m14 |
 | vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.31 / 0.43 V | 0.13 / 0.18 V | 0.55 / 0.58 V | vstor_m20 |
 | rect_leakage | reverse current, 2.5 V, 70 C | at most 30 nA | 1.28 nA | 0.49 nA | 9.08 nA | leakage |
-| harvest_typical | PG/storage at the end | at least 0.9 | 0 (storage 1.841 V, PG still low) | | | harvest |
-| harvest | PG/storage at the end | at least 0.9 | 0 | 0 (storage 1.39 V) | 0.999 (preset above that corner's threshold) | harvest |
-| limiter_clamp | highest storage, 0 dBm, first 3 us | at most 3.0 V | 1.19 V | 1.25 V | 2.03 V | limiter |
-| lv_stress | largest sg13_lv terminal pair | at most 1.5 V | 0.94 V | 1.03 V | 1.05 V | limiter |
-| quiescent | current at 2.5 V, 27 C | at most 300 nA | 114 nA | | | quiescent |
+| harvest_typical | PG/storage at the end | at least 0.9 | 0.9999 (storage 1.675 V, 7.03% on VOUT) | | | harvest |
+| harvest | PG/storage at the end | at least 0.9 | 0.9999 | 0 (storage 1.655 V, below the threshold) | 0 (PG high from the preset, storage falls to 1.538 V) | harvest |
+| limiter_clamp | highest storage, 0 dBm, first 3 us | at most 3.0 V | 0.949 V | 1.033 V | 1.518 V | limiter |
+| lv_stress | largest sg13_lv terminal pair | at most 1.5 V | 0.870 V | 0.964 V | 0.807 V | limiter |
+| quiescent | current at 2.5 V, 27 C | at most 300 nA | 131 nA | | | quiescent |
 | limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak |
-| limiter_pm | worst phase margin | at least 45 deg | 41.4 deg | 39.3 deg | 44.6 deg | limiter_loop |
-| pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.801 V | 1.821 V | 1.760 V | pgood |
-| pg_hyst | PG hysteresis | at least 0.1 V | 0.203 V | 0.224 V | 0.181 V | pgood |
-| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.74 to 1.86 V | 1.76 to 1.88 V | 1.70 to 1.82 V, one sample stops | pgood |
+| limiter_pm | worst phase margin | at least 45 deg | 41.6 deg (1 uA, 10 uF) | 39.5 deg (1 uA, 10 uF), two 300 uA runs end in an ngspice error | 44.9 deg (300 uA, 10 uF) | limiter_loop |
+| pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.788 V | 1.802 V | 1.752 V | pgood |
+| pg_hyst | PG hysteresis | at least 0.1 V | 0.176 V | 0.187 V | 0.164 V | pgood |
+| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.739 to 1.830 V | 1.752 to 1.845 V | 1.706 to 1.793 V | pgood |
+| pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.173 V | 0.184 V | 0.161 V | pgood |
 | startup_pg_low | highest PG below 1.65 V | at most 0.3 V | 0.8 mV | 0.9 mV | 1.5 mV | startup |
 | startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup |
 | startup_tm_release | PG/storage after TM falls | at least 0.9 | 1.0 | 1.0 | 1.0 | tm_release |
-| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.088 nA | 0.022 nA | 0.43 nA | tm_leak |
-| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | under 1 uV | under 1 uV | under 1 uV | pg_hold |
+| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.091 nA | 0.023 nA | 0.437 nA | tm_leak |
+| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | 1.0 uV | 0.5 uV | 1.5 uV | pg_hold |
+| divider_edge_min | lowest tap share of a storage step | at least 0.75 | 0.838 | 0.850 | 0.822 | divider_step |
+| divider_edge_max | highest tap share of a storage step | at most 1.25 | 0.978 | 0.954 | 0.995 | divider_step |
 
-Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The model is not built, so model_pce has no figure.
+Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The efficiency benches
+give no PCE, because the lower preset of every corner still drifts more than 1 mV/us at the end of the 5 us run.
+At typical the harvest run starts at 1.77 V with PG low, PG stays low at 1 us (0.08 uV) and is high for the last
+4.5 us. The model is not built, so model_pce has no figure. The quiescent current is the whole PMU at 2.5 V with
+
 
 The pgood block carries a 50 pF reservoir on storage, so that PG's own 5 pF edge does not pull a bare storage
 pad below the falling threshold (doc/failures/pg_edge_storage_dip.md). The TM pull-down is a long sg13_hv NMOS
@@ -62,7 +68,12 @@ Run the tests (the Tcl measurement tests, then `signoff run` on every configurat
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. A whole `.ci/run` from a fresh clone with an empty HOME took 4603 s (77 minutes) on 8 cores and ended SIGNOFF OPEN. Most of it goes to the twelve RF transients, about 190 CPU-seconds per simulated microsecond each, so a 2-core machine would need over three hours.
+`.ci/run` installs what is missing and calls `make test`. The whole `.ci/run` of revision 426ad93, from a fresh
+clone with an empty HOME, took 6126 s (102 minutes) on 8 cores and ended SIGNOFF OPEN. It used 479 CPU-minutes
+(user and system time of the whole run), while three other single-threaded simulations shared the machine. Most
+of it goes to the fifteen RF transients, about 190 CPU-seconds per simulated microsecond each: the three 8 us
+harvest runs took about an hour each. A 2-core machine would need about four hours, against a CI aim of 30
+minutes on 8 cores and 200 CPU-minutes.
 
 ## Tools
 
