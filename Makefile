@@ -2,14 +2,25 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/maple_wick.toml
 
-.PHONY: test tests signoff chip stage generated clean
+GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
+	tclsh benches/include/preset.tcl xdut.xrect $(1)/chip_preset.inc && \
+	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
+	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
+
+.PHONY: test tests signoff regenerate chip stage generated clean
 
 test: tests signoff
 
 tests:
 	tclsh tests/run.tcl
 
-signoff:
+# The [[rebuilt]] entries compare the committed includes with these.
+regenerate:
+	mkdir -p build/generated
+	$(call GENERATE,build/generated)
+
+signoff: regenerate
+	@if [ -z "$(CONFIGS)" ]; then echo "no configuration in signoff/" >&2; exit 1; fi
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -29,11 +40,7 @@ stage:
 
 # bench includes and test inputs written by scripts
 generated:
-	tclsh benches/include/preset.tcl xdut benches/include/rectifier_preset.inc
-	tclsh benches/include/preset.tcl xdut.xrect benches/include/chip_preset.inc
-	tclsh benches/include/windows.tcl xdut benches/include/rectifier_windows.inc
-	tclsh benches/include/windows.tcl xdut.xrect benches/include/chip_windows.inc
-	tclsh benches/include/lvpairs.tcl benches/include/chip_lvpairs.inc
+	$(call GENERATE,benches/include)
 	tclsh tests/cases/make_cases.tcl
 
 clean:

@@ -7,7 +7,8 @@ harvest: whole chip at -14 dBm into 1 Mohm on VOUT, storage charged through the 
 * SOURCE AND MATCH
 Vsrc src 0 sin(0 {vs_pk} {freq})
 Rsrc src ant 50
-Xmatch ant rfin 0 tnetwork
+Xmatch ant rfnet 0 tnetwork
+Vrfin rfnet rfin 0
 .include $ROOT/benches/include/tnetwork.sp
 
 * CHIP, PADS AND LOADS
@@ -33,7 +34,7 @@ Ctmpad tm 0 0.5p
 * With the 50 pF reservoir on storage, the rectifier's spare current of about 0.2 uA near 1.78 V at typical
 * brings storage through the threshold after about 5 us, so the run lasts 8 us.
 .tran 20p 8u 0 20p
-.save v(vstor) v(pg) v(vout) v(src)
+.save v(vstor) v(pg) v(vout) v(src) v(ant) v(rfin) i(vrfin)
 
 .control
 run
@@ -50,8 +51,18 @@ let pav = v(src)*v(src)/200
 meas tran pout_end avg pout from=7.9u to=8u
 meas tran pav_end avg pav from=7.9u to=8u
 let pce_pct = 100*pout_end/pav_end
+
+* power entering the network and reaching RFIN, same cycles
+let pnet = v(ant)*(v(src)-v(ant))/50
+let prfin = v(rfin)*i(vrfin)
+meas tran pnet_end avg pnet from=7.9u to=8u
+meas tran prfin_end avg prfin from=7.9u to=8u
+let prfin_uw = 1e6*prfin_end
+let network_loss_uw = 1e6*(pnet_end-prfin_end)
 let pg_ratio = pg_end/vstor_end
 echo "pce_pct = $&pce_pct"
+echo "prfin_uw = $&prfin_uw"
+echo "network_loss_uw = $&network_loss_uw"
 echo "vstor_end_v = $&vstor_end"
 echo "pg_ratio = $&pg_ratio"
 echo "pg_1us_v = $&pg_1us"

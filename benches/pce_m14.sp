@@ -7,7 +7,8 @@ pce_m14: rectifier at -14 dBm, 2.4 GHz, through the T network into 1 Mohm
 * SOURCE AND MATCH
 Vsrc src 0 sin(0 {vs_pk} {freq})
 Rsrc src ant 50
-Xmatch ant rfin 0 tnetwork
+Xmatch ant rfnet 0 tnetwork
+Vrfin rfnet rfin 0
 .include $ROOT/benches/include/tnetwork.sp
 
 * CHIP AND PADS
@@ -21,12 +22,11 @@ Rload vstor 0 1meg
 .ic v(vstor)={vstor0}
 
 .tran 20p 5u 0 20p
-.save v(vstor) v(src) v(ant)
+.save v(vstor) v(src) v(ant) v(rfin) i(vrfin) @rload[i]
 
 .control
 set vc_presets = ( 0.28 0.32 )
 set loadnode = vstor
-let rload = 1e6
 let cycles_per_window = 1200
 .endc
 .include $ROOT/benches/include/rectifier_windows.inc

@@ -33,7 +33,7 @@ finding below was worked as a concrete case. A second review of the plan later a
      - The limiter is too slow for 0 dBm on a bare pad.
      - Serious
      - A 10 pF bias-free kick onto the shunt gate and compensation capacitors across the divider legs.
-     - limiter_clamp and lv_stress (limiter bench, 5 us from empty storage).
+     - limiter_clamp and lv_stress (limiter bench, 3 us from empty storage).
    * - DR-5
      - The limiter's idle budget broke the 70 C row.
      - Serious
@@ -117,7 +117,7 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - R2-4
      - The 0 dBm run ends before the limiter loop takes over.
      - Serious
-     - Not built. The limiter bench covers 5 us.
+     - Not built. The limiter bench covers 3 us.
      - None yet. The long PMU run with the rectifier's 0 dBm characteristic is on the pending list.
    * - R2-5
      - The limiter rings with a storage capacitance between a bare pad and 10 uF.
@@ -129,3 +129,43 @@ finding below was worked as a concrete case. A second review of the plan later a
      - Serious
      - Planned: signed-current tables from no RF to 0 dBm.
      - None yet. The model is not built.
+   * - DR-18
+     - The network budget left out the matching step. Qin = 13 gives a network of 57%, not 60%.
+     - Serious
+     - The budget uses 1/(1 + (Qin + Qm)/20), so Qin must stay below about 11.5. Main width and Vc are to come from a sweep at the real forward peak, under about 33 um for the leakage row.
+     - pce_m14, vstor_m20 and harvest print the power reaching RFIN and the network loss beside PCE. The Vc study is not finished.
+   * - DR-19
+     - A one-stage Vc pump tops out near 0.25 V, while slow_cold at -20 dBm needs about 0.39 V from 0.12 V of swing.
+     - Serious
+     - Not fixed. Compensated pump devices, two stages if needed, with the pump capacitors counted in Cin.
+     - None yet. vstor_m20dbm is pending at every corner.
+   * - DR-20
+     - The plan put the hysteresis segment on the wrong side of tap_lim for the limiter.
+     - Serious
+     - The segment lies between tap_pg and tap_lim (about 3% of the string), so the limiter regulates about 3% lower while PG is low.
+     - The divider as built (spice/divider.sp). No limiter run before PG rises reads the level yet.
+   * - DR-21
+     - No mechanism of the first cut holds 3.0 V when 0 dBm arrives on a bare pad at 2.7 V with PG high.
+     - Serious
+     - Not fixed. A loop enabled from the reference, with an error-driven output stage.
+     - None in the configuration yet. On the pending list under limiter_level_path.
+   * - DR-22
+     - The CPU plan did not fit: the limiter case from empty storage alone would take about 14 CPU-hours a corner on RF.
+     - Serious
+     - RF only for the first microseconds, the rest on a PMU run fed by the rectifier's 0 dBm characteristic.
+     - None yet. The CI time is recorded in the README.
+   * - DR-23
+     - Switching a gate every cycle costs (Chold + Cg) Vc^2 f, and a gate coupled to RFIN adds Cin.
+     - Minor
+     - The auxiliary device acts only at high power.
+     - None yet. The Vc study is not finished.
+   * - DR-24
+     - RFIN's series resistance in a drawn row would go unseen by capacitance-only extraction.
+     - Minor
+     - RFIN on top metal, fed from the middle, with its resistance printed by the layout script.
+     - None yet. The rectifier is not drawn.
+   * - DR-25
+     - LU.b has nothing to judge on a PMOS-only rectifier.
+     - Minor
+     - The rule script reports the shapes it checked and says so when there are none.
+     - None yet. The rule script comes with the layout.

@@ -12,8 +12,11 @@ proc lvstress::measure {text} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[regexp {^lvpair_count:\s*(\S+)$} $line -> value]} {
-            if {![string is integer -strict $value]} {
+            if {![string is integer -strict $value] || $value < 1} {
                 error "bad pair count '$value'"
+            }
+            if {$expected ne ""} {
+                error "second lvpair_count: line"
             }
             set expected $value
         } elseif {[regexp {^lvpair:} $line]} {
@@ -21,9 +24,14 @@ proc lvstress::measure {text} {
                 error "lvpair line has [expr {[llength $line] - 1}] fields: $line"
             }
             lassign $line -> pair volts
-            if {![string is double -strict $volts] || $volts < 0} {
+            # string is double takes nan and inf, which no comparison would ever pick as the worst
+            if {![string is double -strict $volts] || $volts != $volts || $volts < 0 || $volts > 1e3} {
                 error "pair $pair: '$volts' is not a voltage"
             }
+            if {[info exists seen($pair)]} {
+                error "pair $pair printed twice"
+            }
+            set seen($pair) 1
             incr count
             if {$worst eq "" || $volts > [lindex $worst 1]} {
                 set worst [list $pair [expr {double($volts)}]]

@@ -1,20 +1,23 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/pce.tcl [RUNLOG]   (default $SIGNOFF_DIR/run.log)
-# Reads the win:, gate: and port: lines that benches/include/windows.tcl makes the deck print, and prints
-# pce_pct, vstor_v and s11_db for the lowest-PCE gate preset. Fails unless storage and every gate drift less
-# than 1 mV/us over the last window of every preset, the windows hold whole RF cycles, and the presets agree.
+# Reads the deck:, win:, gate:, rf: and port: lines that benches/include/windows.tcl makes the deck print, and
+# prints, for the lowest-PCE gate preset, pce_pct, vstor_v, s11_db, the power reaching RFIN, the power lost in
+# the network and the rectifier's own efficiency. Fails unless storage and every gate drift less than 1 mV/us
+# over the last window of every preset, the windows hold whole cycles of the deck's frequency, the available
+# and load powers agree with the deck's source and load, every preset ran, and the presets agree.
 
 namespace eval pce {
-    variable frequency 2.4e9
     variable drift_limit 1e3        ;# V/s, 1 mV/us
     variable agreement_pct 0.5
+    variable power_tolerance 0.01
 }
 
 proc pce::number {text what} {
-    if {![string is double -strict $text]} {
+    if {[catch {expr {double($text)}} value] || ![string is double -strict $text] || $value != $value
+            || abs($value) > 1e300} {
         error "$what: '$text' is not a number"
     }
-    return [expr {double($text)}]
+    return $value
 }
 
 proc pce::index {text} {
@@ -25,12 +28,31 @@ proc pce::index {text} {
 }
 
 proc pce::parse {text} {
+    set deck {}
     set windows [dict create]
     set gates [dict create]
+    set rf [dict create]
     set ports [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp {^win:\s+(.*)$} $line -> rest]} {
+        if {[regexp {^deck:\s+(.*)$} $line -> rest]} {
+            if {[llength $rest] != 4} { error "deck line has [llength $rest] fields: $line" }
+            if {[llength $deck]} { error "second deck line: $line" }
+            lassign $rest presets frequency vs_pk rload
+            if {![string is integer -strict $presets] || $presets < 1} {
+                error "deck preset count '$presets' is not a whole number"
+            }
+            set deck [list presets $presets]
+            foreach name {frequency vs_pk rload} {
+                set value [number [set $name] "deck $name"]
+                if {$value <= 0} { error "deck $name $value is not positive" }
+                lappend deck $name $value
+            }
+        } elseif {[regexp {^rf:\s+(.*)$} $line -> rest]} {
+            if {[llength $rest] != 3} { error "rf line has [llength $rest] fields: $line" }
+            lassign $rest preset pnetwork prfin
+            dict set rf $preset [list pnetwork [number $pnetwork "rf pnetwork"] prfin [number $prfin "rf prfin"]]
+        } elseif {[regexp {^win:\s+(.*)$} $line -> rest]} {
             if {[llength $rest] != 7} { error "win line has [llength $rest] fields: $line" }
             lassign $rest preset index t0 t1 pload pav vstor
             set values {}
@@ -52,10 +74,13 @@ proc pce::parse {text} {
             dict set ports $preset $values
         }
     }
+    if {![llength $deck]} {
+        error "no deck: line"
+    }
     if {[dict size $windows] == 0} {
         error "no win: lines"
     }
-    return [list $windows $gates $ports]
+    return [list $deck $windows $gates $rf $ports]
 }
 
 # Drift in V/s between the last window (index 0) and the one before (index 1)
@@ -63,12 +88,30 @@ proc pce::drift {earlier later length} {
     return [expr {($later - $earlier) / $length}]
 }
 
-proc pce::check_preset {preset windows gates} {
-    variable frequency
+# Relative difference within the power tolerance, or both below a picowatt
+proc pce::agrees {value reference} {
+    variable power_tolerance
+    return [expr {abs($value - $reference) <= max($power_tolerance * abs($reference), 1e-12)}]
+}
+
+proc pce::check_preset {preset deck windows gates} {
     variable drift_limit
+    set frequency [dict get $deck frequency]
     foreach index {0 1} {
         if {![dict exists $windows $preset $index]} {
             error "preset $preset: window $index missing"
+        }
+    }
+    set available [expr {[dict get $deck vs_pk] ** 2 / 400.0}]
+    dict for {index window} [dict get $windows $preset] {
+        if {![agrees [dict get $window pav] $available]} {
+            error [format "preset %s: available power %.4g W in window %d, the source gives %.4g W" \
+                $preset [dict get $window pav] $index $available]
+        }
+        set expected [expr {[dict get $window vstor] ** 2 / [dict get $deck rload]}]
+        if {![agrees [dict get $window pload] $expected]} {
+            error [format "preset %s: load power %.4g W in window %d, %.4g W expected from storage and load" \
+                $preset [dict get $window pload] $index $expected]
         }
     }
     set last [dict get $windows $preset 0]
@@ -77,9 +120,6 @@ proc pce::check_preset {preset windows gates} {
     set cycles [expr {$length * $frequency}]
     if {$length <= 0 || abs($cycles - round($cycles)) > 0.01} {
         error "preset $preset: window of $cycles RF cycles is not whole"
-    }
-    if {[dict get $last pav] <= 0} {
-        error "preset $preset: available power [dict get $last pav] is not positive"
     }
 
     set worst [list vstor [drift [dict get $before vstor] [dict get $last vstor] $length]]
@@ -123,10 +163,14 @@ proc pce::s11_db {port} {
 
 proc pce::measure {text} {
     variable agreement_pct
-    lassign [parse $text] windows gates ports
+    lassign [parse $text] deck windows gates rf ports
+    set count [dict size $windows]
+    if {$count != [dict get $deck presets]} {
+        error "$count presets ran, the deck has [dict get $deck presets]"
+    }
     set results [dict create]
     foreach preset [dict keys $windows] {
-        dict set results $preset [check_preset $preset $windows $gates]
+        dict set results $preset [check_preset $preset $deck $windows $gates]
     }
     set lowest ""
     set highest ""
@@ -139,11 +183,25 @@ proc pce::measure {text} {
     if {$spread > $agreement_pct} {
         error [format "gate presets disagree by %.2f points (%s against %s)" $spread $lowest $highest]
     }
-    set answer [dict create pce_pct [dict get $results $lowest pce] vstor_v [dict get $results $lowest vstor] preset $lowest]
-    if {[dict exists $ports $lowest]} {
-        dict set answer s11_db [s11_db [dict get $ports $lowest]]
+
+    if {![dict exists $rf $lowest]} {
+        error "preset $lowest: rf line missing"
     }
-    return $answer
+    if {![dict exists $ports $lowest]} {
+        error "preset $lowest: port line missing"
+    }
+    # a passive network takes at most the available power and passes at most what it takes
+    set last [dict get $windows $lowest 0]
+    dict with rf $lowest {}
+    if {$prfin <= 0 || $pnetwork <= 0 || $prfin > $pnetwork * 1.001
+            || $pnetwork > [dict get $last pav] * 1.001} {
+        error [format "preset %s: %.4g W into the network and %.4g W into RFIN of %.4g W available" \
+            $lowest $pnetwork $prfin [dict get $last pav]]
+    }
+    return [dict create pce_pct [dict get $results $lowest pce] vstor_v [dict get $results $lowest vstor] \
+        preset $lowest s11_db [s11_db [dict get $ports $lowest]] \
+        prfin_uw [expr {$prfin * 1e6}] network_loss_uw [expr {($pnetwork - $prfin) * 1e6}] \
+        rectifier_pct [expr {100.0 * [dict get $last pload] / $prfin}]]
 }
 
 if {[info script] eq $argv0} {
@@ -161,9 +219,7 @@ if {[info script] eq $argv0} {
         puts stderr "pce.tcl: $message"
         exit 1
     }
-    foreach name {pce_pct vstor_v s11_db} {
-        if {[dict exists $answer $name]} {
-            puts [format "%s = %.6g" $name [dict get $answer $name]]
-        }
+    foreach name {pce_pct vstor_v s11_db prfin_uw network_loss_uw rectifier_pct} {
+        puts [format "%s = %.6g" $name [dict get $answer $name]]
     }
 }

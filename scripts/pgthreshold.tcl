@@ -20,7 +20,8 @@ proc pgthreshold::parse {text} {
             error "row with [llength $fields] columns: $line"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            # string is double takes nan and inf
+            if {![string is double -strict $field] || $field != $field || abs($field) > 1e30} {
                 error "'$field' is not a number"
             }
         }

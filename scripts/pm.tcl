@@ -9,7 +9,7 @@ proc pm::wrap {degrees} {
     return [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
 }
 
-# Phase margins at every downward unity crossing of one loop gain table
+# Phase margins at every downward unity crossing of one loop gain table, negative for an unstable loop
 proc pm::margins {text} {
     set rows {}
     foreach line [split [string trim $text] \n] {
@@ -31,16 +31,24 @@ proc pm::margins {text} {
     if {[lindex $rows 0 1] <= 1} {
         error "loop gain [lindex $rows 0 1] at [lindex $rows 0 0] Hz is not above 1"
     }
+    # unwrap continuously from the first point, so a phase past -180 deg stays past it
+    set unwrapped [list [wrap [lindex $rows 0 2]]]
+    for {set index 1} {$index < [llength $rows]} {incr index} {
+        set step [wrap [expr {[lindex $rows $index 2] - [lindex $rows [expr {$index - 1}] 2]}]]
+        lappend unwrapped [expr {[lindex $unwrapped end] + $step}]
+    }
+
     set found {}
     for {set index 1} {$index < [llength $rows]} {incr index} {
-        lassign [lindex $rows [expr {$index - 1}]] f0 m0 p0
-        lassign [lindex $rows $index] f1 m1 p1
+        lassign [lindex $rows [expr {$index - 1}]] f0 m0
+        lassign [lindex $rows $index] f1 m1
         if {$m0 >= 1 && $m1 < 1} {
             # interpolate the phase at |T| = 1 on a log scale
             set share [expr {log($m0) / (log($m0) - log($m1))}]
-            set step [wrap [expr {$p1 - $p0}]]
-            set phase [expr {$p0 + $share * $step}]
-            lappend found [list [expr {$f0 * pow($f1 / $f0, $share)}] [expr {180.0 + [wrap $phase]}]]
+            set p0 [lindex $unwrapped [expr {$index - 1}]]
+            set p1 [lindex $unwrapped $index]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            lappend found [list [expr {$f0 * pow($f1 / $f0, $share)}] [expr {180.0 + $phase}]]
         }
     }
     if {![llength $found]} {

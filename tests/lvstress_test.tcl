@@ -6,3 +6,8 @@ expect_error lv_count_short {lvstress::measure [read_case lv_count_short.log]} {
 expect_error lv_no_count {lvstress::measure [read_case lv_no_count.log]} {no lvpair_count}
 expect_error lv_garbled {lvstress::measure [read_case lv_garbled.log]} {not a voltage}
 expect_error lv_negative {lvstress::measure [read_case lv_negative.log]} {not a voltage}
+expect_error lv_nan {lvstress::measure [read_case lv_nan.log]} {not a voltage}
+expect_error lv_inf {lvstress::measure [read_case lv_inf.log]} {not a voltage}
+expect_error lv_count_long {lvstress::measure [read_case lv_count_long.log]} {3 lvpair lines, 2 expected}
+expect_error lv_repeated {lvstress::measure [read_case lv_repeated.log]} {printed twice}
+expect_error lv_two_counts {lvstress::measure [read_case lv_two_counts.log]} {second lvpair_count}

@@ -12,17 +12,24 @@ proc write {name text} {
 }
 
 # WINDOW LOGS FOR pce.tcl
-# 1200 cycles at 2.4 GHz = 0.5 us windows ending at 6 us. Pav 39.8107 uW (-14 dBm).
+# 1200 cycles at 2.4 GHz = 0.5 us windows ending at 6 us. Pav 39.8107 uW (-14 dBm, 0.126191 V peak), 1 Mohm,
+# storage sqrt(PLOAD x 1 Mohm). Of the available power 39.2 uW enters the network and 16.6 uW reaches RFIN.
 proc pce_log {presets {options {}}} {
-    set defaults {drift_gate 0 drift_vstor 0 t_length 0.5e-6 drop_window {} garble {} drop_gates 0 port {0.5 0 0.005 0}}
+    set defaults {drift_gate 0 drift_vstor 0 t_length 0.5e-6 drop_window {} garble {} drop_gates 0
+        port {0.5 0 0.005 0} rf {39.2e-6 16.6e-6} deck {2.4e9 0.126191 1e6} count {} drop {}}
     set options [dict merge $defaults $options]
+    set count [dict get $options count]
+    if {$count eq ""} { set count [expr {[llength $presets] / 2}] }
     set lines {}
+    if {"deck" ni [dict get $options drop]} {
+        lappend lines "deck: $count [dict get $options deck]"
+    }
     foreach {preset pload} $presets {
         foreach j {0 1 2 3} {
             set t1 [expr {6e-6 - $j * [dict get $options t_length]}]
             set t0 [expr {$t1 - [dict get $options t_length]}]
             # drift values are V/s; window j lies j window lengths before the last
-            set vstor [expr {2.19 - $j * [dict get $options t_length] * [dict get $options drift_vstor]}]
+            set vstor [expr {sqrt($pload * 1e6) - $j * [dict get $options t_length] * [dict get $options drift_vstor]}]
             if {$j ne [dict get $options drop_window]} {
                 set value [expr {$j == 0 && [dict get $options garble] eq "win" ? "3.9x-05" : 3.98107e-05}]
                 lappend lines "win: $preset $j $t0 $t1 $pload $value $vstor"
@@ -38,27 +45,68 @@ proc pce_log {presets {options {}}} {
                 }
             }
         }
-        lappend lines "port: $preset [dict get $options port]"
+        if {"rf" ni [dict get $options drop]} {
+            lappend lines "rf: $preset [dict get $options rf]"
+        }
+        if {"port" ni [dict get $options drop]} {
+            lappend lines "port: $preset [dict get $options port]"
+        }
     }
     return "Reference value :  1.0e-06 noise the parser must skip\n[join $lines \n]\n"
+}
+
+# Port line of the fundamentals for the voltage phasor V and the impedance Z at the port: v(t) = a cos - b sin
+# for the phasor a + jb, so avg(v cos) = a/2 and avg(v sin) = -b/2, and the same for the current V/Z.
+proc port_for {v_real v_imaginary z_real z_imaginary} {
+    set denominator [expr {double($z_real) ** 2 + double($z_imaginary) ** 2}]
+    set i_real [expr {($v_real * $z_real + $v_imaginary * $z_imaginary) / $denominator}]
+    set i_imaginary [expr {($v_imaginary * $z_real - $v_real * $z_imaginary) / $denominator}]
+    return [list [expr {$v_real / 2.0}] [expr {-$v_imaginary / 2.0}] [expr {$i_real / 2.0}] [expr {-$i_imaginary / 2.0}]]
 }
 
 write pce_single.log [pce_log {0.30 4.78e-06}]
 write pce_low_first.log [pce_log {0.28 4.70e-06 0.32 4.80e-06}]
 write pce_low_second.log [pce_log {0.28 4.80e-06 0.32 4.70e-06}]
 write pce_disagree.log [pce_log {0.28 4.40e-06 0.32 4.80e-06}]
+# 0.4 and 0.6 points of PCE apart (1.5924 and 2.3886 uW of 39.8107 uW)
+write pce_agree_04.log [pce_log {0.28 4.6208e-06 0.32 4.78e-06}]
+write pce_agree_06.log [pce_log {0.28 4.5411e-06 0.32 4.78e-06}]
 write pce_gate_drift_up.log [pce_log {0.30 4.78e-06} {drift_gate 1.5e3}]
 write pce_gate_drift_down.log [pce_log {0.30 4.78e-06} {drift_gate -1.5e3}]
 write pce_gate_drift_small.log [pce_log {0.30 4.78e-06} {drift_gate 0.5e3}]
+write pce_gate_drift_09.log [pce_log {0.30 4.78e-06} {drift_gate 0.9e3}]
+write pce_gate_drift_11.log [pce_log {0.30 4.78e-06} {drift_gate -1.1e3}]
 write pce_vstor_drift.log [pce_log {0.30 4.78e-06} {drift_vstor -2e3}]
+write pce_vstor_drift_09.log [pce_log {0.30 4.78e-06} {drift_vstor 0.9e3}]
+write pce_vstor_drift_11.log [pce_log {0.30 4.78e-06} {drift_vstor 1.1e3}]
 write pce_not_whole.log [pce_log {0.30 4.78e-06} {t_length 0.5001e-6}]
 write pce_missing_window.log [pce_log {0.30 4.78e-06} {drop_window 1}]
 write pce_garbled.log [pce_log {0.30 4.78e-06} {garble win}]
 write pce_no_gates.log [pce_log {0.30 4.78e-06} {drop_gates 1}]
 write pce_empty.log ""
-# port: Zin = 50 + 50j (V = 1, I = (1 - j)/100) and a current of the wrong sign (Zin = -100)
-write pce_port_complex.log [pce_log {0.30 4.78e-06} {port {0.5 0 0.005 0.005}}]
+
+# the deck's own figures: a missing line, a preset that did not run, a frequency whose cycles do not fit the
+# windows (1200.25 in 0.5 us), a source of twice the power, and a load of 2 Mohm
+write pce_no_deck.log [pce_log {0.30 4.78e-06} {drop deck}]
+write pce_preset_missing.log [pce_log {0.28 4.70e-06 0.32 4.80e-06} {count 3}]
+write pce_frequency.log [pce_log {0.30 4.78e-06} {deck {2.4005e9 0.126191 1e6}}]
+write pce_source_double.log [pce_log {0.30 4.78e-06} {deck {2.4e9 0.178460 1e6}}]
+write pce_load_double.log [pce_log {0.30 4.78e-06} {deck {2.4e9 0.126191 2e6}}]
+write pce_deck_nan.log [pce_log {0.30 4.78e-06} {deck {2.4e9 nan 1e6}}]
+
+# network and RFIN powers: missing, of the wrong sign, and more into RFIN than into the network
+write pce_no_rf.log [pce_log {0.30 4.78e-06} {drop rf}]
+write pce_rf_negative.log [pce_log {0.30 4.78e-06} {rf {39.2e-6 -16.6e-6}}]
+write pce_rf_gain.log [pce_log {0.30 4.78e-06} {rf {16.6e-6 39.2e-6}}]
+
+# port: Z = 50 + 50j driven in cosine phase (V = 1), a current of the wrong sign (Z = -100), and sine-phase
+# drives (V = -j, as sin(wt)) into 50 + 50j, 100 and 20 - 30j; a missing port line
+write pce_port_complex.log [pce_log {0.30 4.78e-06} [list port [port_for 1 0 50 50]]]
 write pce_port_negative.log [pce_log {0.30 4.78e-06} {port {0.5 0 -0.005 0}}]
+write pce_port_sine.log [pce_log {0.30 4.78e-06} [list port [port_for 0 -1 50 50]]]
+write pce_port_sine_real.log [pce_log {0.30 4.78e-06} [list port [port_for 0 -1 100 0]]]
+write pce_port_sine_capacitive.log [pce_log {0.30 4.78e-06} [list port [port_for 0 -1 20 -30]]]
+write pce_no_port.log [pce_log {0.30 4.78e-06} {drop port}]
 
 # PAIR LOGS FOR lvstress.tcl
 write lv_worst_last.log "lvpair_count: 3\nlvpair: a:b 0.40\nlvpair: b:c 0.90\nlvpair: 0:c 1.20\n"
@@ -67,6 +115,11 @@ write lv_count_short.log "lvpair_count: 4\nlvpair: a:b 0.40\nlvpair: b:c 0.90\nl
 write lv_no_count.log "lvpair: a:b 0.40\n"
 write lv_garbled.log "lvpair_count: 2\nlvpair: a:b 0.40\nlvpair: b:c nan(0x1)\n"
 write lv_negative.log "lvpair_count: 1\nlvpair: a:b -0.40\n"
+write lv_nan.log "lvpair_count: 3\nlvpair: a:b 0.40\nlvpair: b:c nan\nlvpair: 0:c 1.20\n"
+write lv_inf.log "lvpair_count: 2\nlvpair: a:b 0.40\nlvpair: b:c inf\n"
+write lv_count_long.log "lvpair_count: 2\nlvpair: a:b 0.40\nlvpair: b:c 0.90\nlvpair: 0:c 1.20\n"
+write lv_repeated.log "lvpair_count: 3\nlvpair: a:b 0.40\nlvpair: a:b 1.30\nlvpair: 0:c 1.20\n"
+write lv_two_counts.log "lvpair_count: 2\nlvpair: a:b 0.40\nlvpair_count: 2\nlvpair: 0:c 1.20\n"
 
 # SWEEPS FOR pgthreshold.tcl
 # Storage 1.5 -> 2.1 -> 1.5 V in 10 mV steps, one row per step. PG follows storage when high.
@@ -95,17 +148,42 @@ write pg_falls_first.txt [sweep {0 20 31 106}]
 write pg_never.txt [sweep {}]
 write pg_garbled.txt [string map {1.900000 1.9OOOOO} [sweep {31 106}]]
 write pg_short.txt "time v(vstor) v(pg)\n0 1.5 0\n"
+write pg_late_fall.txt [sweep {31 100}]
+write pg_fall_chatter.txt [sweep {31 100 102 106}]
+write pg_never_falls.txt [sweep {31 121}]
+
+# TIME ORDER AND VALUES
+proc retime {text row time} {
+    set lines [split $text \n]
+    set fields [lindex $lines $row]
+    lset lines $row [join [lreplace $fields 0 0 $time]]
+    return [join $lines \n]
+}
+write pg_time_backwards.txt [retime [sweep {31 106}] 50 4.75e-05]
+write pg_time_repeated.txt [retime [sweep {31 106}] 50 4.8e-05]
+write pg_nan.txt [string map {"1.900000 1.900000" "1.900000 nan"} [sweep {31 106}]]
+
 
 # LOOP GAIN TABLES FOR pm.tcl
-# T(f) = A / ((1 + j f/p1)(1 + j f/p2)), 20 points per decade from 1 mHz to 10 GHz, phase of T (the deck's
-# T is already the return ratio, so a stable loop starts near 0 degrees).
-proc loop_table {gain p1 p2} {
+# T(f) = A / product of (1 + j f/p), 100 points per decade from 0.1 Hz to 100 MHz, phase of T (the deck's T is
+# already the return ratio, so a stable loop starts near 0 degrees). The phase column is written unwrapped,
+# wrapped into (-180, 180] as a phase function would give it, or with 360 degrees added above a frequency.
+proc loop_table {gain poles {phase_form unwrapped} {jump_above 0}} {
     set rows [list " frequency       tmag            tph"]
-    for {set i 0} {$i <= 260} {incr i} {
-        set f [expr {1e-3 * pow(10, $i / 20.0)}]
-        set magnitude [expr {$gain / (hypot(1, $f / $p1) * hypot(1, $f / $p2))}]
-        set phase [expr {-(atan($f / $p1) + atan($f / $p2)) * 180 / acos(-1)}]
-        lappend rows [format " %.8e  %.8e %.8e" $f $magnitude $phase]
+    for {set i 0} {$i <= 900} {incr i} {
+        set f [expr {0.1 * pow(10, $i / 100.0)}]
+        set magnitude $gain
+        set phase 0.0
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / hypot(1, $f / $pole)}]
+            set phase [expr {$phase - atan($f / $pole) * 180 / acos(-1)}]
+        }
+        if {$phase_form eq "wrapped" && $phase <= -180} {
+            set phase [expr {$phase + 360}]
+        } elseif {$phase_form eq "jump" && $f > $jump_above} {
+            set phase [expr {$phase + 360}]
+        }
+        lappend rows [format " %.10e  %.10e %.10e" $f $magnitude $phase]
     }
     return "[join $rows \n]\n"
 }
@@ -127,14 +205,21 @@ proc loop_case {name tables {count ""}} {
     close $handle
 }
 
-# gain 1000, poles at 10 Hz and 10 kHz: crossing near 31 kHz... worked in the test from the same formula
-set one_pole [loop_table 1000 10 1e12]
-set two_pole [loop_table 1000 10 1e4]
+# worked in the test from the same formulas
+set one_pole [loop_table 1000 {10 1e12}]
+set two_pole [loop_table 1000 {10 1e4}]
 loop_case pm_one_pole [list $one_pole]
 loop_case pm_worst_last [list $one_pole $two_pole]
 loop_case pm_worst_first [list $two_pole $one_pole]
-loop_case pm_no_gain [list [loop_table 0.5 10 1e4]]
+loop_case pm_no_gain [list [loop_table 0.5 {10 1e4}]]
 loop_case pm_count_short [list $one_pole] 2
 loop_case pm_garbled [list [string map {e+00 eX00} $two_pole]]
 loop_case pm_missing_file [list $one_pole]
 file delete [file join $here pm_missing_file loop_0]
+
+# gain 1000, poles at 10 Hz, 1 kHz and 3 kHz: the phase passes -180 deg before the crossing, so the loop is
+# unstable and the margin is negative
+loop_case pm_unstable [list [loop_table 1000 {10 1e3 3e3}]]
+loop_case pm_unstable_wrapped [list [loop_table 1000 {10 1e3 3e3} wrapped]]
+loop_case pm_jump [list [loop_table 1000 {10 1e4} jump 100]]
+loop_case pm_unstable_with_stable [list $two_pole [loop_table 1000 {10 1e3 3e3} wrapped]]
