@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/maple_wick.toml
 
-.PHONY: test tests signoff chip stage generated clean
+.PHONY: test tests signoff chip stage vc_study generated clean
 
 test: tests signoff
 
@@ -26,6 +26,10 @@ stage:
 	$(SIM) stage --corner typical
 	$(SIM) stage --corner fast_hot
 	$(SIM) stage --corner slow_cold
+
+# one stage with Vc forced, over main width, Vc, corner and power; tables from build/vc_study
+vc_study:
+	tclsh study/vc/sweep.tcl run
 
 # bench includes and test inputs written by scripts
 generated:
