@@ -27,9 +27,10 @@ stage:
 	$(SIM) stage --corner fast_hot
 	$(SIM) stage --corner slow_cold
 
-# one stage with Vc forced, over main width, Vc, corner and power; tables from build/vc_study
+# one stage with Vc forced, over main width, Vc, corner and power, then the present pump's own Vc
 vc_study:
 	tclsh study/vc/sweep.tcl run
+	tclsh study/vc/pump.tcl run
 
 # bench includes and test inputs written by scripts
 generated:

@@ -2,15 +2,10 @@
 # usage: tclsh study/vc/sweep.tcl [run|table] [CORNER ...]
 # "run" simulates and then prints the tables; "table" reprints them from the logs in build/vc_study.
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
 set work [file join $root build vc_study]
-
-# CORNERS
-set corners {
-    typical   {mos mos_tt res res_typ cap cap_typ temp 27}
-    fast_hot  {mos mos_ff res res_bcs cap cap_bcs temp 70}
-    slow_cold {mos mos_ss res res_wcs cap cap_wcs temp 0}
-}
+source [file join $here kit.tcl]
 
 # PER-STAGE CONDITIONS
 # storage / 12 stages is the step; RFIN amplitudes rise in one staircase per run
@@ -18,7 +13,7 @@ set powers {
     m14 {storage 2.19 load 2.19e-6 pav 39.8e-6 levels {0.10 0.13 0.16 0.20 0.25 0.31 0.38 0.47 0.58}}
     m20 {storage 0.90 load 0.90e-6 pav 10.0e-6 levels {0.05 0.065 0.08 0.10 0.125 0.155 0.19 0.235 0.29}}
 }
-set widths {8 12 16 24 32}
+set widths {4 6 8 12 16 24 32}
 set vcs {0.050 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 0.450 0.475 0.500}
 
 set stages 12
@@ -29,17 +24,14 @@ set inductor_q 20.0
 set lead 120e-9
 set segment 80e-9
 set window 40e-9          ;# 96 RF cycles
-set parallel 2
 
 # DECK
 proc deck_text {corner power width} {
-    global root corners powers vcs stages lead segment window
-    set c [dict get $corners $corner]
+    global root powers vcs stages lead segment window
     set p [dict get $powers $power]
     set step [expr {[dict get $p storage] / double($stages)}]
     set base [expr {[dict get $p storage] / 2.0 - $step / 2.0}]
     set levels [dict get $p levels]
-    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
     # staircase with 1 ns edges
     set pwl "0 [lindex $levels 0]"
@@ -50,13 +42,7 @@ proc deck_text {corner power width} {
     }
     set stop $start
 
-    set text "* vc study: $corner, $power, main devices $width um\n"
-    foreach {lib section} [list cornerMOSlv.lib [dict get $c mos] cornerMOShv.lib [dict get $c mos] \
-            cornerRES.lib [dict get $c res] cornerCAP.lib [dict get $c cap]] {
-        append text ".lib $models/$lib $section\n"
-    }
-    append text ".option seed=1 reltol=1e-4 method=gear\n"
-    append text ".temp [dict get $c temp]\n"
+    set text [header $corner "vc study: $corner, $power, main devices $width um"]
     append text ".include $root/study/vc/forced_stage.sp\n"
     append text ".param vc=[lindex $vcs 0] base=$base step=$step\n\n"
     append text "Vdp dp 0 {base}\n"
@@ -64,7 +50,7 @@ proc deck_text {corner power width} {
     append text "Venv env 0 pwl($pwl)\n"
     append text "Brf src 0 v = v(env)*sin(2*pi*2.4e9*time)\n"
     append text "Vin src rfin 0\n"
-    append text "Xdut dp dn rfin 0 vc_stage w=${width}u ng=[expr {$width / 4}] vc={vc}\n"
+    append text "Xdut dp dn rfin 0 vc_stage w=${width}u ng=[expr {max(1, round($width / 4.0))}] vc={vc}\n"
     append text ".ic v(xdut.a)={base+step/2}\n\n"
     append text ".tran 20p [format %.4g $stop] 0 20p\n"
     append text ".save i(vdn) i(vin) v(rfin) v(dp) v(dn) v(xdut.a)\n"
@@ -114,52 +100,7 @@ proc deck_text {corner power width} {
     return $text
 }
 
-# RUNS
-proc run_all {jobs} {
-    global work parallel
-    set ::running 0
-    set queue $jobs
-    set ::failures {}
-    while {[llength $queue] > 0 || $::running > 0} {
-        while {$::running < $parallel && [llength $queue] > 0} {
-            set name [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set log [open [file join $work $name.log] w]
-            set pipe [open [list | nice -n 5 ngspice -b [file join $work $name.sp] 2>@1] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list drain $pipe $log $name]
-            incr ::running
-            puts stderr "started $name"
-        }
-        vwait ::running
-    }
-    if {[llength $::failures] > 0} {
-        error "ngspice failed: $::failures"
-    }
-}
-
-proc drain {pipe log name} {
-    puts -nonewline $log [read $pipe]
-    if {[eof $pipe]} {
-        fconfigure $pipe -blocking 1
-        if {[catch {close $pipe} message]} {
-            lappend ::failures $name
-            puts stderr "$name: $message"
-        }
-        close $log
-        puts stderr "finished $name"
-        incr ::running -1
-    }
-}
-
 # ANALYSIS
-proc number {text} {
-    if {[catch {expr {double($text)}} value] || $value != $value || abs($value) > 1e30} {
-        error "'$text' is not a finite number"
-    }
-    return $value
-}
-
 proc read_points {name} {
     set handle [open [file join $::work $name.log]]
     set text [read $handle]
@@ -303,14 +244,7 @@ foreach corner $chosen {
 }
 
 if {$mode eq "run"} {
-    file mkdir $work
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $handle "osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
-    }
-    close $handle
-    cd $work
+    prepare $work
     set jobs {}
     foreach corner $chosen {
         foreach power [dict keys $powers] {
@@ -323,6 +257,6 @@ if {$mode eq "run"} {
             }
         }
     }
-    run_all $jobs
+    run_all $work $jobs
 }
 tables $chosen
