@@ -196,6 +196,7 @@ proc tables {corner_list} {
             foreach width $widths {
                 set name ${corner}_${power}_w$width
                 set best {}
+                set products {}
                 dict for {vc rows} [read_points $name] {
                     set point [operating_point $rows $power]
                     if {$point eq {}} {
@@ -209,11 +210,18 @@ proc tables {corner_list} {
                         [expr {$qrf * 1e15}] [expr {$qrr * 1e15}] [dict get $point rp] \
                         [expr {[dict get $point cin] * 1e12}] [dict get $point qin] \
                         [pct [dict get $point rectifier]] [pct [dict get $point network]] [pct [dict get $point product]]]
+                    lappend products $vc [dict get $point product]
                     if {$best eq {} || [dict get $point product] > [dict get $best product]} {
                         set best [dict merge $point [dict create vc $vc]]
                     }
                 }
                 if {$best ne {}} {
+                    # Vc range within one point of the best product
+                    set near {}
+                    foreach {vc product} $products {
+                        if {$product >= [dict get $best product] - 0.01} { lappend near $vc }
+                    }
+                    dict set best near "[lindex $near 0] to [lindex $near end]"
                     lappend summary [list $corner $power $width $best]
                 }
             }
@@ -221,12 +229,14 @@ proc tables {corner_list} {
     }
 
     puts "\n### Best Vc for each width\n"
-    puts "| Corner | Power | W um | Vc V | Va RFIN V | Rp ohm | Cin pF | Qin | rectifier % | network % | product % |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| Corner | Power | W um | Vc V | within 1 point V | Va RFIN V | reverse charge fC | Rp ohm | Cin pF | Qin | rectifier % | network % | product % |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach entry $summary {
         lassign $entry corner power width best
-        puts [format "| %s | %s | %s | %s | %.3f | %.0f | %.3f | %.1f | %s | %s | %s |" $corner $power $width \
-            [dict get $best vc] [dict get $best va] [dict get $best rp] [expr {[dict get $best cin] * 1e12}] \
+        lassign [dict get $best charges] qsf qsr qrf qrr
+        puts [format "| %s | %s | %s | %s | %s | %.3f | %.3f / %.3f | %.0f | %.3f | %.1f | %s | %s | %s |" $corner $power $width \
+            [dict get $best vc] [dict get $best near] [dict get $best va] [expr {$qsr * 1e15}] [expr {$qrr * 1e15}] \
+            [dict get $best rp] [expr {[dict get $best cin] * 1e12}] \
             [dict get $best qin] [pct [dict get $best rectifier]] [pct [dict get $best network]] \
             [pct [dict get $best product]]]
     }
