@@ -58,6 +58,11 @@ Run the whole chip at -14 dBm at the typical corner and print PCE on VOUT, the s
 
     make chip
 
+Run the compensation study (one stage with Vc forced, over width, Vc, corner and power, about 25 minutes on
+two cores; results in doc/vc_study.md):
+
+    make vc_study
+
 Run the tests (the Tcl measurement tests, then `signoff run` on every configuration in signoff/):
 
     make test
@@ -84,5 +89,6 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNO
 | benches/ | ngspice decks, one per bench of the configuration; benches/include holds the T network and generated presets |
 | scripts/ | Tcl measurements run after a deck (PCE with the drift rule, S11, lv stress, PG thresholds, phase margin) |
 | tests/ | tests of the measurements; tests/cases holds their inputs |
+| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the compensation study) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review table and one note per design failure |
