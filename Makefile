@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study generated clean
 
 test: tests signoff
 
@@ -37,6 +37,11 @@ stage:
 	$(SIM) stage --corner typical
 	$(SIM) stage --corner fast_hot
 	$(SIM) stage --corner slow_cold
+
+# one stage with Vc forced, over main width, Vc, corner and power, then the present pump's own Vc
+vc_study:
+	tclsh study/vc/sweep.tcl run
+	tclsh study/vc/pump.tcl run
 
 # bench includes and test inputs written by scripts
 generated:
