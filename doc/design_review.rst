@@ -133,12 +133,12 @@ finding below was worked as a concrete case. A second review of the plan later a
      - The network budget left out the matching step. Qin = 13 gives a network of 57%, not 60%.
      - Serious
      - The budget uses 1/(1 + (Qin + Qm)/20), so Qin must stay below about 11.5. Main width and Vc are to come from a sweep at the real forward peak, under about 33 um for the leakage row.
-     - pce_m14, vstor_m20 and harvest print the power reaching RFIN and the network loss beside PCE. The Vc study is not finished.
+     - The Vc study (doc/vc_study.md, `make vc_study`): 4 to 8 um with each corner's own Vc gives a Qin of about 12 to 14 and 15.5 to 17.9% at -14 dBm with an ideal network. pce_m14, vstor_m20 and harvest print the power reaching RFIN and the network loss beside PCE.
    * - DR-19
      - A one-stage Vc pump tops out near 0.25 V, while slow_cold at -20 dBm needs about 0.39 V from 0.12 V of swing.
      - Serious
      - Not fixed. Compensated pump devices, two stages if needed, with the pump capacitors counted in Cin.
-     - None yet. vstor_m20dbm is pending at every corner.
+     - The pump runs of doc/vc_study.md: the present pump settles at or below 0.20 V from 0.118 V of swing at slow_cold, against the 0.425 to 0.450 V needed. vstor_m20dbm is pending at every corner.
    * - DR-20
      - The plan put the hysteresis segment on the wrong side of tap_lim for the limiter.
      - Serious
@@ -158,7 +158,7 @@ finding below was worked as a concrete case. A second review of the plan later a
      - Switching a gate every cycle costs (Chold + Cg) Vc^2 f, and a gate coupled to RFIN adds Cin.
      - Minor
      - The auxiliary device acts only at high power.
-     - None yet. The Vc study is not finished.
+     - The Vc study (doc/vc_study.md): every 4 fF per stage on a(k) costs about one point of PCE at 8 um, typical. The compensation's own load is not in the study.
    * - DR-24
      - RFIN's series resistance in a drawn row would go unseen by capacitance-only extraction.
      - Minor
