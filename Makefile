@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study step_check generated clean
 
 test: tests signoff
 
@@ -42,6 +42,12 @@ stage:
 vc_study:
 	tclsh study/vc/sweep.tcl run
 	tclsh study/vc/pump.tcl run
+
+# pce_m14 at typical with the 20 ps gear step against 10 ps and against trap; the sign-off run's post may
+# fail on the drift rule, which the rerun at the upper preset alone does not need
+step_check:
+	-$(SIM) pce_m14 --corner typical
+	tclsh study/step/step_check.tcl
 
 # bench includes and test inputs written by scripts
 generated:
