@@ -12,7 +12,7 @@ Ctmpad tm 0 0.5p
 
 .include $ROOT/benches/include/pmu_solver.inc
 .tran 50n 820u
-.save v(vstor) v(pg)
+.save v(vstor) v(pg) v(xdut.nbias)
 
 .control
 run
@@ -20,7 +20,14 @@ meas tran pg_end avg v(pg) from=800u to=820u
 meas tran vstor_end avg v(vstor) from=800u to=820u
 meas tran pg_test max v(pg) from=0 to=20u
 let pg_end_ratio = pg_end/vstor_end
+
+* core start: time from the TM edge until nbias first reaches 80% of its final value
+meas tran nbias_end avg v(xdut.nbias) from=800u to=820u
+let nbias_on = 0.8*nbias_end
+meas tran core_on_t when v(xdut.nbias)=$&nbias_on rise=1
+let core_on_us = (core_on_t-20u)*1e6
 echo "pg_in_test_v = $&pg_test"
 echo "pg_end_ratio = $&pg_end_ratio"
+echo "core_on_us = $&core_on_us"
 .endc
 .end

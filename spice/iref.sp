@@ -36,6 +36,14 @@ XMNS start nbias vss vss sg13_hv_nmos w=1u l=5u ; unit mirror, sinks up to Iu
 XMNI pbias start inject vss sg13_hv_nmos w=0.5u l=5u ; long, limits start-up peak
 XMNG inject tmb vss vss sg13_hv_nmos w=0.5u l=1u ; switch
 
+* START HOLD
+* Once ready is high a 0.6 pF capacitor is switched onto start. XCUP then lifts start by only a tenth of a
+* storage edge (0.12 V for 1.1 V at 3 V/us), so a fast edge cannot turn on XMNI and XMNR or pull ready down.
+* While ready is low the capacitor is off and XCUP gives start its full share of a ramp.
+XMNH start ready hold vss sg13_hv_nmos w=0.5u l=0.5u ; switch, passes a 10 ns edge's 2 uA
+XCH hold vss cap_cmim w=19.8u l=19.8u ; 0.6 pF, eight times XCUP
+XCHW hold vss cparasitic c=10f ; bottom plate and wire
+
 * READY DELAY
 XMPC delay pbias vstor vstor sg13_hv_pmos w=1u l=5u ; unit mirror, Iu charge
 XCD delay vss cap_cmim w=18u l=18u ; 0.49 pF, about 100 us at Iu
