@@ -11,22 +11,68 @@ Crfpad rfin 0 0.15p
 Xdut rfin vstor 0 rectifier
 Vstor vstor 0 {vdd}
 
-* The operating point is the no-RF steady state, gates included, so no preset is used.
-.tran 2n 10u
+* PRESET
+* Without RF the stage nodes are set only by picoamp reverse currents, and at slow_cold the operating point
+* fails and ngspice's transient fallback leaves the chain unevenly divided, drifting for milliseconds. Every
+* stage node therefore starts at its even share of storage with no gate compensation, and the figure is read
+* only once every node has stopped moving.
+.param vstor0={vdd} vc0=0 va0=0
+.include $ROOT/benches/include/rectifier_preset.inc
 .save i(vstor)
+.save v(xdut.x1.xs) v(xdut.x2.xs) v(xdut.x3.xs) v(xdut.x4.xs) v(xdut.x5.xs) v(xdut.x6.xs)
+.save v(xdut.x7.xs) v(xdut.x8.xs) v(xdut.x9.xs) v(xdut.x10.xs) v(xdut.x11.xs) v(xdut.x12.xs)
+.save v(xdut.x1.xr) v(xdut.x2.xr) v(xdut.x3.xr) v(xdut.x4.xr) v(xdut.x5.xr) v(xdut.x6.xr)
+.save v(xdut.x7.xr) v(xdut.x8.xr) v(xdut.x9.xr) v(xdut.x10.xr) v(xdut.x11.xr) v(xdut.x12.xr)
+
+.tran 1u 2m
 
 .control
 run
 let ileak = -i(vstor)
-meas tran ileak_early avg ileak from=4u to=6u
-meas tran ileak_late avg ileak from=8u to=10u
+meas tran ileak_early avg ileak from=1.6m to=1.8m
+meas tran ileak_late avg ileak from=1.8m to=2m
 let ileak_na = ileak_late*1e9
-* settled: the two windows agree within 2% or 50 pA, a few thousandths of the 30 nA limit
-let moved = abs(ileak_late-ileak_early)
-if moved > 0.02*abs(ileak_late)+50e-12
-  echo "leakage: current still moving by $&moved A between 5 us and 9 us"
+
+* node drift over the read window, every stage node
+* ngspice ends a variable name at a dot, so the dot is a variable of its own
+set dot = "."
+let drift_max = 0
+set drift_node = none
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+  foreach node a gs gr xs xr
+    meas tran v_start find v(xdut.x$k$dot$node) at=1.8m
+    meas tran v_end find v(xdut.x$k$dot$node) at=2m
+    let drift = abs(v_end-v_start)/0.2m
+    if drift > drift_max
+      let drift_max = drift
+      set drift_node = x$k$dot$node
+    end
+  end
+end
+foreach k 1 2 3 4 5 6 7 8 9 10 11
+  meas tran v_start find v(xdut.d$k) at=1.8m
+  meas tran v_end find v(xdut.d$k) at=2m
+  let drift = abs(v_end-v_start)/0.2m
+  if drift > drift_max
+    let drift_max = drift
+    set drift_node = d$k
+  end
+end
+let drift_mv_per_us = drift_max*1e-3
+echo "leakage: largest node drift $&drift_mv_per_us mV/us at $drift_node"
+
+* Settled: every node within 20 uV/us, a few pA on a stage node, and the current within 2% or 50 pA
+* between the two windows.
+if drift_mv_per_us > 0.02
+  echo "leakage: node $drift_node still moving by $&drift_mv_per_us mV/us"
   quit 1
 end
+let moved = abs(ileak_late-ileak_early)
+if moved > 0.02*abs(ileak_late)+50e-12
+  echo "leakage: current still moving by $&moved A between the windows"
+  quit 1
+end
+echo "drift_mv_per_us = $&drift_mv_per_us"
 echo "ileak_na = $&ileak_na"
 .endc
 .end
