@@ -25,28 +25,38 @@ signoff/pending with their reasons.
 |---|---|---|---|---|---|---|
 | pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7% (presets disagree) | 2.8 / 4.8% | 6.0 / 5.6% | pce_m14 |
 | vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.31 / 0.43 V | 0.13 / 0.18 V | 0.55 / 0.58 V | vstor_m20 |
-| rect_leakage | reverse current, 2.5 V, 70 C | at most 30 nA | 1.28 nA | 0.49 nA | 9.08 nA | leakage |
+| rect_leakage | reverse current, 2.5 V, 70 C, every node settled | at most 30 nA | 1.29 nA | 0.126 nA | 9.09 nA | leakage |
 | harvest_typical | PG/storage at the end | at least 0.9 | 0 (storage 1.841 V, PG still low) | | | harvest |
 | harvest | PG/storage at the end | at least 0.9 | 0 | 0 (storage 1.39 V) | 0.999 (preset above that corner's threshold) | harvest |
 | limiter_clamp | highest storage, 0 dBm, first 3 us | at most 3.0 V | 1.19 V | 1.25 V | 2.03 V | limiter |
 | lv_stress | largest sg13_lv terminal pair | at most 1.5 V | 0.94 V | 1.03 V | 1.05 V | limiter |
-| quiescent | current at 2.5 V, 27 C | at most 300 nA | 114 nA | | | quiescent |
+| quiescent | current at 2.5 V, 27 C | at most 300 nA | 131 nA | | | quiescent |
 | limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak |
 | limiter_pm | worst phase margin | at least 45 deg | 41.4 deg | 39.3 deg | 44.6 deg | limiter_loop |
-| pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.801 V | 1.821 V | 1.760 V | pgood |
-| pg_hyst | PG hysteresis | at least 0.1 V | 0.203 V | 0.224 V | 0.181 V | pgood |
-| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.74 to 1.86 V | 1.76 to 1.88 V | 1.70 to 1.82 V, one sample stops | pgood |
+| pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.788 V | 1.802 V | 1.752 V | pgood |
+| pg_hyst | PG hysteresis | at least 0.1 V | 0.176 V | 0.187 V | 0.164 V | pgood |
+| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.759 to 1.819 V | 1.773 to 1.834 V | 1.724 to 1.783 V | pgood |
+| pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.174 to 0.180 V | 0.184 to 0.191 V | 0.162 to 0.167 V | pgood |
 | startup_pg_low | highest PG below 1.65 V | at most 0.3 V | 0.8 mV | 0.9 mV | 1.5 mV | startup |
+| core start (printed) | storage where the iref core starts, 10 us ramp | | 1.09 V | 1.17 V | 1.07 V | startup |
 | startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup |
 | startup_tm_release | PG/storage after TM falls | at least 0.9 | 1.0 | 1.0 | 1.0 | tm_release |
 | tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.088 nA | 0.022 nA | 0.43 nA | tm_leak |
-| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | under 1 uV | under 1 uV | under 1 uV | pg_hold |
+| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | 1.0 uV | 0.5 uV | 1.4 uV | pg_hold |
+| iref_edge_start | iref start node during fast storage edges | at most 0.3 V | 0.122 V | 0.123 V | 0.120 V | iref_edge |
+| iref_edge_ready | ready/storage during the same edges | at least 0.95 | 0.996 | 0.996 | 0.997 | iref_edge |
+| pg_load_shunt (stretch) | limiter shunt below 2.55 V, 10 kohm on PG | at most 10 uA | 3.3 mA | 2.9 uA | 8.8 mA | pg_load |
 
 Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The model is not built, so model_pce has no figure.
 
 The pgood block carries a 50 pF reservoir on storage, so that PG's own 5 pF edge does not pull a bare storage
 pad below the falling threshold (doc/failures/pg_edge_storage_dip.md). The TM pull-down is a long sg13_hv NMOS
-rather than the plan's rhigh resistor (doc/failures/pgood_mismatch_timestep.md).
+rather than the plan's rhigh resistor (doc/failures/pgood_mismatch_timestep.md). Once ready is high, iref switches
+a 0.6 pF capacitor onto its start node, so that a fast storage edge cannot lift it and restart the PG release
+delay (doc/failures/iref_start_edge.md).
+
+The pg_load_shunt row is printed only. With 10 kohm from PG to VSS the limiter's PG-gated level clamp turns the
+shunt on well below its level (doc/failures/pg_pad_load.md).
 
 The single-stage results are in doc/rectifier_stage.md, and the design review table is doc/design_review.rst.
 

@@ -9,7 +9,7 @@
 | fast_hot | 1.9 V | 1.46 V | 2.1 uA | 1.4 mA |
 | slow_cold | 2.75 V | 2.24 V | 3.2 uA | 0.58 mA |
 
-The shunt column is the storage current less the PG load, so it includes the PMU's own current (pg_load bench, schematic, the revision that adds this note).
+The shunt column is the storage current less the PG load, so it includes the PMU's own current (pg_load bench, schematic, circuit of dab5b5b).
 
 **Cause.** The limiter's level clamp for the time before PG rises is enabled by a PMOS (XMZP) whose gate is the PG pad. With PG pulled 0.45 V or more below storage, that PMOS conducts and the four-diode stack lifts the shunt gate, while the PG-low pull-down (XMPD, gated by the limiter's own inverter on PG) is off. The limiter's inverter (limiter_pgb) and the divider's hysteresis switch still read PG as high at every corner with 10 kohm, because PG stays above three quarters of storage, so tap_pg and the thresholds do not move at this load. A heavier load, or a slower driver, would also flip those inverters.
 
