@@ -43,6 +43,7 @@ XMNG inject tmb vss vss sg13_hv_nmos w=0.5u l=1u ; switch
 XMNH start ready hold vss sg13_hv_nmos w=0.5u l=0.5u ; switch, passes a 10 ns edge's 2 uA
 XCH hold vss cap_cmim w=19.8u l=19.8u ; 0.6 pF, eight times XCUP
 XCHW hold vss cparasitic c=10f ; bottom plate and wire
+XMNHR hold start vss vss sg13_hv_nmos w=0.5u l=0.5u ; empties the capacitor while start is high, so a long test mode leaves no charge on it
 
 * READY DELAY
 XMPC delay pbias vstor vstor sg13_hv_pmos w=1u l=5u ; unit mirror, Iu charge

@@ -41,7 +41,7 @@ signoff/pending with their reasons.
 | core start (printed) | storage where the iref core starts, 10 us ramp | | 1.09 V | 1.17 V | 1.07 V | startup |
 | startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup |
 | startup_tm_release | PG/storage after TM falls | at least 0.9 | 1.0 | 1.0 | 1.0 | tm_release |
-| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.088 nA | 0.022 nA | 0.43 nA | tm_leak |
+| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.088 nA | 0.022 nA | 0.44 nA | tm_leak |
 | pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | 1.0 uV | 0.5 uV | 1.4 uV | pg_hold |
 | iref_edge_start | iref start node during fast storage edges | at most 0.3 V | 0.122 V | 0.123 V | 0.120 V | iref_edge |
 | iref_edge_ready | ready/storage during the same edges | at least 0.95 | 0.996 | 0.996 | 0.997 | iref_edge |
