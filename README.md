@@ -35,8 +35,8 @@ signoff/pending with their reasons.
 | limiter_pm | worst phase margin | at least 45 deg | 41.4 deg | 39.3 deg | 44.6 deg | limiter_loop |
 | pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.788 V | 1.802 V | 1.752 V | pgood |
 | pg_hyst | PG hysteresis | at least 0.1 V | 0.176 V | 0.187 V | 0.164 V | pgood |
-| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.759 to 1.819 V | 1.773 to 1.834 V | 1.724 to 1.783 V | pgood |
-| pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.174 to 0.180 V | 0.184 to 0.191 V | 0.162 to 0.167 V | pgood |
+| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.751 to 1.815 V | 1.766 to 1.829 V | 1.715 to 1.779 V | pgood |
+| pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.175 to 0.179 V | 0.185 to 0.189 V | 0.162 to 0.167 V | pgood |
 | startup_pg_low | highest PG below 1.65 V | at most 0.3 V | 0.8 mV | 0.9 mV | 1.5 mV | startup |
 | core start (printed) | storage where the iref core starts, 10 us ramp | | 1.09 V | 1.17 V | 1.07 V | startup |
 | startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup |

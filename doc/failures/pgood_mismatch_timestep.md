@@ -10,4 +10,4 @@
 
 **What the stop follows.** The same deck with nothing changed but the order of two instance lines in pmu (testmode placed last instead of first) runs to its end. So do the same deck with an ideal resistor on TM, with the NMOS pull-down alone, with trtol=1 alone, and with the 4 Iu comparator alone. tm is the first node of the netlist, and it stops being named once it is no longer first. The stop is therefore no fault at node tm or in the rhigh model. The solver entered the decision edge, where the long inverter, the NAND and the PG driver switch within nanoseconds after a microsecond of slow slewing, with a 0.36 us step, and it could not recover. No node was found that races and no device that leaves its region there.
 
-**Present state.** On 426ad93 all twenty fast_hot samples also run to the end with pmu_solver.inc's options removed (ngspice's defaults), and samples 6 and 15 give the same rise, fall and hysteresis to 10 uV as with them. The options are tighter than the defaults (chgtol 1e-16 against 1e-14, trtol 1 against 7), so they ease nothing. With dab5b5b every one of the sixty samples at typical, slow_cold and fast_hot runs to its end (pgood bench, schematic).
+**Present state.** On 426ad93 all twenty fast_hot samples also run to the end with pmu_solver.inc's options removed (ngspice's defaults), and samples 6 and 15 give the same rise, fall and hysteresis to 10 uV as with them. The options are tighter than the defaults (chgtol 1e-16 against 1e-14, trtol 1 against 7), so they ease nothing. With 41668fe every one of the sixty samples at typical, slow_cold and fast_hot runs to its end, and so do sixty samples at fast_hot alone on dab5b5b (`--samples 60`, rising threshold 1.681 to 1.786 V) (pgood bench, schematic). Note that adding devices to any block reorders the mismatch draws, so the sample ranges move between revisions while the nominal thresholds stay put.
