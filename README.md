@@ -24,7 +24,7 @@ met stand in signoff/pending with their reasons.
 |---|---|---|---|---|---|---|
 | pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7%, no figure (lower preset drifts 1.26 mV/us) | 2.8 / 4.8% | 6.0 / 5.6% | pce_m14 |
 | vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.31 / 0.43 V | 0.13 / 0.18 V | 0.55 / 0.58 V | vstor_m20 |
-| rect_leakage | reverse current, 2.5 V, 70 C | at most 30 nA | 1.28 nA | 0.49 nA | 9.08 nA | leakage |
+| rect_leakage | reverse current, 2.5 V, 70 C, every node settled | at most 30 nA | 1.29 nA * | 0.126 nA * | 9.09 nA * | leakage |
 | harvest_typical | PG/storage at the end | at least 0.9 | 0.9999 (storage 1.675 V, 7.03% on VOUT) | | | harvest |
 | harvest | PG/storage at the end | at least 0.9 | 0.9999 | 0 (storage 1.655 V, below the threshold) | 0 (PG high from the preset, storage falls to 1.538 V) | harvest |
 | limiter_clamp | highest storage, 0 dBm, first 3 us | at most 3.0 V | 0.949 V | 1.033 V | 1.518 V | limiter |
@@ -37,13 +37,19 @@ met stand in signoff/pending with their reasons.
 | pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.739 to 1.830 V | 1.752 to 1.845 V | 1.706 to 1.793 V | pgood |
 | pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.173 V | 0.184 V | 0.161 V | pgood |
 | startup_pg_low | highest PG below 1.65 V | at most 0.3 V | 0.8 mV | 0.9 mV | 1.5 mV | startup |
+| core start (printed) | storage where the iref core starts, 10 us ramp | | 1.09 V * | 1.17 V * | 1.07 V * | startup |
 | startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup |
 | startup_tm_release | PG/storage after TM falls | at least 0.9 | 1.0 | 1.0 | 1.0 | tm_release |
 | tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.091 nA | 0.023 nA | 0.437 nA | tm_leak |
 | pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | 1.0 uV | 0.5 uV | 1.5 uV | pg_hold |
+| iref_edge_start | iref start node during fast storage edges | at most 0.3 V | 0.122 V * | 0.123 V * | 0.120 V * | iref_edge |
+| iref_edge_ready | ready/storage during the same edges | at least 0.95 | 0.996 * | 0.996 * | 0.997 * | iref_edge |
+| pg_load_shunt (stretch) | limiter shunt below 2.55 V, 10 kohm on PG | at most 10 uA | 3.3 mA * | 2.9 uA * | 8.8 mA * | pg_load |
 | divider_edge_min | lowest tap share of a storage step | at least 0.75 | 0.838 | 0.850 | 0.822 | divider_step |
 | divider_edge_max | highest tap share of a storage step | at most 1.25 | 0.978 | 0.954 | 0.995 | divider_step |
 
+Figures marked * come from `signoff sim signoff/maple_wick.toml BENCH --corner CORNER` on revision 41668fe,
+after the iref start-node hold and the settled leakage bench, not from the CI run.
 Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The efficiency benches
 give no PCE, because the lower preset of every corner still drifts more than 1 mV/us at the end of the 5 us run.
 At typical the harvest run starts at 1.77 V with PG low, PG stays low at 1 us (0.08 uV) and is high for the last
@@ -52,7 +58,12 @@ At typical the harvest run starts at 1.77 V with PG low, PG stays low at 1 us (0
 
 The pgood block carries a 50 pF reservoir on storage, so that PG's own 5 pF edge does not pull a bare storage
 pad below the falling threshold (doc/failures/pg_edge_storage_dip.md). The TM pull-down is a long sg13_hv NMOS
-rather than the plan's rhigh resistor (doc/failures/pgood_mismatch_timestep.md).
+rather than the plan's rhigh resistor (doc/failures/pgood_mismatch_timestep.md). Once ready is high, iref switches
+a 0.6 pF capacitor onto its start node, so that a fast storage edge cannot lift it and restart the PG release
+delay (doc/failures/iref_start_edge.md).
+
+The pg_load_shunt row is printed only. With 10 kohm from PG to VSS the limiter's PG-gated level clamp turns the
+shunt on well below its level (doc/failures/pg_pad_load.md).
 
 The single-stage results are in doc/rectifier_stage.md, and the design review table is doc/design_review.rst.
 
