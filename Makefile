@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study comp_study generated clean
 
 test: tests signoff
 
@@ -42,6 +42,10 @@ stage:
 vc_study:
 	tclsh study/vc/sweep.tcl run
 	tclsh study/vc/pump.tcl run
+
+# the compensated stage from two gate presets at every corner and power, and its no-RF leakage
+comp_study:
+	tclsh study/comp/comp.tcl run
 
 # bench includes and test inputs written by scripts
 generated:
