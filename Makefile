@@ -43,9 +43,11 @@ vc_study:
 	tclsh study/vc/sweep.tcl run
 	tclsh study/vc/pump.tcl run
 
-# the compensated stage from two gate presets at every corner and power, and its no-RF leakage
+# the compensated stage from two gate presets at every corner and power, its no-RF leakage, then its
+# replica return against an ideal pump
 comp_study:
 	tclsh study/comp/comp.tcl run
+	tclsh study/comp/comp.tcl -variant study/comp/ideal_pump.sp run
 
 # bench includes and test inputs written by scripts
 generated:

@@ -78,6 +78,11 @@ proc deck_text {corner power} {
 
 # Pump nodes start at their reference terminal, the floating ones would otherwise defeat the operating point.
 proc pump_ic {} {
+    global netlist
+    set handle [open $netlist]
+    set body [read $handle]
+    close $handle
+    if {![string match "* x1s *" $body]} { return "\n" }
     set text ".ic v(xdut.x1s)={base+step/2} v(xdut.y1s)={base+step/2} v(xdut.x2s)={base+step/2}\n"
     append text ".ic v(xdut.x1r)={base+step} v(xdut.y1r)={base+step} v(xdut.x2r)={base+step}\n\n"
     return $text
@@ -149,13 +154,15 @@ proc tables {corner_list} {
                 set series [lindex $last 2]
                 set drift [expr {([lindex $last 1] - [lindex $before 1] + [lindex $last 2] - [lindex $before 2]) / 2 / 0.5e-3}]
 
-                # settled: the end of the last window whose Vc is more than 10 mV from the final one
+                # settled: the end of the last window whose Vc is more than 10 mV from the final one, and
+                # none while the gates still drift by more than 5 mV/us
                 set settled 0.0
                 foreach row $rows {
                     if {abs([lindex $row 1] - $shunt) > 0.010 || abs([lindex $row 2] - $series) > 0.010} {
                         set settled [lindex $row 0]
                     }
                 }
+                set settled [expr {abs($drift) > 5.0 ? "no" : [format %.1f [expr {$settled * 1e6}]]}]
                 set error [expr {(max($shunt, $series) - $best) * 1e3}]
                 if {abs(min($shunt, $series) - $best) > abs($error) / 1e3} {
                     set error [expr {(min($shunt, $series) - $best) * 1e3}]
@@ -163,8 +170,8 @@ proc tables {corner_list} {
                 set iout [lindex $last 4]
                 set pin [lindex $last 5]
                 set cin [expr {[lindex $last 6] / (2 * 3.14159265 * $frequency * $rfin)}]
-                puts [format "| %s | %s | %.3f | %s | %.3f / %.3f | %+.0f | %+.1f | %.1f | %.3f | %.0f | %.3f | %.1f | %.1f |" \
-                    $corner $power $best $preset $shunt $series $error $drift [expr {$settled * 1e6}] [lindex $last 3] \
+                puts [format "| %s | %s | %.3f | %s | %.3f / %.3f | %+.0f | %+.1f | %s | %.3f | %.0f | %.3f | %.1f | %.1f |" \
+                    $corner $power $best $preset $shunt $series $error $drift $settled [lindex $last 3] \
                     [expr {$iout * 1e9}] [expr {$pin * 1e6}] [expr {100 * $iout * $step / $pin}] [expr {$cin * 1e15}]]
             }
         }
