@@ -163,6 +163,9 @@ proc tables {corner_list} {
                     }
                 }
                 set settled [expr {abs($drift) > 5.0 ? "no" : [format %.1f [expr {$settled * 1e6}]]}]
+                if {$settled eq "0.0" && abs($shunt - $preset) < 0.010 && abs($series - $preset) < 0.010} {
+                    set settled held
+                }
                 set error [expr {(max($shunt, $series) - $best) * 1e3}]
                 if {abs(min($shunt, $series) - $best) > abs($error) / 1e3} {
                     set error [expr {(min($shunt, $series) - $best) * 1e3}]

@@ -69,6 +69,11 @@ two cores; results in doc/vc_study.md):
 
     make vc_study
 
+Run the first cut of the replica-set compensation on one stage at every corner and power, and its return
+against an ideal pump (about 8 minutes on two cores; results in doc/comp_study.md):
+
+    make comp_study
+
 Run the tests (the Tcl measurement tests, then `signoff run` on every configuration in signoff/):
 
     make test
@@ -100,6 +105,6 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNO
 | benches/ | ngspice decks, one per bench of the configuration; benches/include holds the T network and generated presets |
 | scripts/ | Tcl measurements run after a deck (PCE with the drift rule, S11, lv stress, PG thresholds, phase margin) |
 | tests/ | tests of the measurements; tests/cases holds their inputs |
-| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the compensation study) |
+| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review table and one note per design failure |

@@ -1,0 +1,144 @@
+# Compensation study
+
+This is a first cut of a gate compensation whose level follows the corner. Each main gate of an 8 um stage
+has a replica return, a diode-connected sg13_lv PMOS of the main device's length at the kit's minimum width
+(0.15 um, 1/53 of the main device), from n to the hold node. A pump pulls the hold node down, and Vc settles
+where the replica carries the pump's current. The main device's reverse leakage is then a fixed multiple of
+the pump current, which is the quantity the Vc study (doc/vc_study.md) finds nearly constant at the best Vc.
+Without RF the pump stops and the replica returns Vc to zero (DR-1).
+
+The product rectifier is unchanged. Every figure here comes from the schematic with the kit's models.
+
+## Circuit
+
+`comp_stage` (study/comp/comp_stage.sp) is `rectifier_stage` at 8 um (two 4 um fingers) with Cc and the hold
+capacitors scaled as in the Vc study. The l = 10 um clamps and the one-stage pumps are removed. Each gate
+has its own pump, a two-stage ladder driven by the swing across its main device.
+
+| Device | Shunt gate | Series gate | Size | Role |
+|---|---|---|---|---|
+| replica | XRs | XRr | 0.15/0.13 um | return from n, gate and drain on the hold node |
+| pump capacitor 1 | XP1s (dp to x1s) | XP1r (a to x1r) | 3.8 fF | drive |
+| clamp 1 | XC1s | XC1r | 0.15/0.13 um | top of x1 at n, gate on the hold node |
+| transfer 1 | XT1s | XT1r | 0.15/0.13 um | y1 to the bottom of x1, gate on x2 |
+| pump capacitor 2 | XP2s | XP2r | 3.8 fF | x1 to x2 |
+| reservoir | XY1s | XY1r | 7.3 fF | y1 to n |
+| clamp 2 | XC2s | XC2r | 0.15/0.13 um | top of x2 at y1, gate on the hold node |
+| transfer 2 | XT2s | XT2r | 0.15/0.13 um | hold node to the bottom of x2, diode-connected |
+
+`ideal_pump.sp` holds the same stage with each pump replaced by an ideal 10 nA source into its hold node. It
+tests the replica return alone and may not be used in the product.
+
+## Bench
+
+`tclsh study/comp/comp.tcl` builds one deck per corner and power. d(k-1) and d(k) are held at the per-stage
+conditions of the Vc study (2.19 V and 0.90 V of storage over twelve stages, the stage in the middle of the
+chain). RFIN is a sine at the Vc study's 8 um operating amplitude for that corner and power. Both gates start
+from a preset of 0.25 V and then of 0.50 V, and each run lasts 2 us, integrated with `method=trap` at 20 ps
+(doc/failures/rf_step_gear_damping.md). The run is read in windows of 0.1 us (240 RF cycles).
+
+| Column | Meaning |
+|---|---|
+| Vc | mean of the last window, shunt / series |
+| error | the gate further from the best Vc, minus the best Vc |
+| drift | change of the mean Vc over the last 0.5 us |
+| settled | end of the last window more than 10 mV from the final Vc, "no" while the drift exceeds 5 mV/us |
+| Iout | current into d(k) in the last window |
+| stage % | Iout times the step over the RF power taken |
+| Cin | quadrature RFIN current over w Va |
+
+Iout is taken at the study's RFIN amplitude, not at the load current, so the stage efficiency is only
+comparable with the Vc study where Vc is near the best. The no-RF row forces 2.5 V over twelve stages
+(0.208 V across the stage) at the corner's temperature, from Vc = 0, for 1 us. A chain of stages carries the
+same current through every stage, so the stage's current is compared with the whole 30 nA row.
+
+## Results
+
+The comp_stage runs were simulated with `make comp_study` at commit cf29143 and printed by
+`tclsh study/comp/comp.tcl table` at commit 7d4459c (the netlist is the same). The ideal-pump runs are from
+`tclsh study/comp/comp.tcl -variant study/comp/ideal_pump.sp run` at commit 7d4459c.
+
+The first cut does not pump. From a 0.25 V preset its gates fall or stay, and from 0.50 V they decay toward
+the replica's level at every corner.
+
+| Corner | Power | best Vc V | preset V | Vc shunt / series V | error mV | drift mV/us | settled us | Va a(k) V | Iout nA | stage % | Cin fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | -14 dBm | 0.350 | 0.25 | 0.235 / 0.236 | -115 | -6.2 | no | 0.228 | 143 | 26.6 | 21.0 |
+| typical | -14 dBm | 0.350 | 0.50 | 0.275 / 0.273 | -77 | -20.7 | no | 0.228 | 362 | 26.7 | 21.0 |
+| typical | -20 dBm | 0.325 | 0.25 | 0.236 / 0.236 | -89 | -6.1 | no | 0.140 | 87 | 16.7 | 21.1 |
+| typical | -20 dBm | 0.325 | 0.50 | 0.275 / 0.274 | -51 | -20.5 | no | 0.140 | 226 | 17.0 | 21.2 |
+| fast_hot | -14 dBm | 0.225 | 0.25 | 0.111 / 0.098 | -127 | -24.7 | no | 0.247 | 167 | 23.5 | 19.8 |
+| fast_hot | -14 dBm | 0.225 | 0.50 | 0.113 / 0.100 | -125 | -26.0 | no | 0.247 | 174 | 23.6 | 19.8 |
+| fast_hot | -20 dBm | 0.225 | 0.25 | 0.113 / 0.109 | -116 | -22.3 | no | 0.140 | 69 | 13.1 | 19.9 |
+| fast_hot | -20 dBm | 0.225 | 0.50 | 0.115 / 0.111 | -114 | -23.5 | no | 0.140 | 72 | 13.2 | 19.9 |
+| slow_cold | -14 dBm | 0.450 | 0.25 | 0.249 / 0.251 | -201 | -0.1 | held | 0.219 | 7 | 13.6 | 22.1 |
+| slow_cold | -14 dBm | 0.450 | 0.50 | 0.405 / 0.404 | -46 | -16.8 | no | 0.219 | 643 | 28.6 | 22.2 |
+| slow_cold | -20 dBm | 0.425 | 0.25 | 0.249 / 0.250 | -176 | -0.1 | held | 0.135 | 4 | 8.8 | 22.2 |
+| slow_cold | -20 dBm | 0.425 | 0.50 | 0.405 / 0.404 | -21 | -16.8 | no | 0.134 | 435 | 18.9 | 22.4 |
+
+"held" means the gate did not move from its preset, so the table's settling figure means nothing there.
+
+| Corner | no RF: Vc shunt / series mV | reverse current through the stage nA |
+|---|---|---|
+| typical | 0.02 / 0.00 | 0.09 |
+| fast_hot | 0.77 / -0.39 | 5.17 |
+| slow_cold | 0.00 / 0.00 | 0.00 |
+
+With an ideal 10 nA per gate the replica sets a defined level that moves with the corner in the right
+direction.
+
+| Corner | Power | best Vc V | preset V | Vc shunt / series V | error mV | drift mV/us | settled us | Va a(k) V | Iout nA | stage % | Cin fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | -14 dBm | 0.350 | 0.25 | 0.329 / 0.327 | -23 | +9.2 | no | 0.230 | 1157 | 24.7 | 19.9 |
+| typical | -14 dBm | 0.350 | 0.50 | 0.331 / 0.329 | -21 | -1.2 | 0.5 | 0.230 | 1198 | 24.6 | 19.9 |
+| typical | -20 dBm | 0.325 | 0.25 | 0.329 / 0.328 | +4 | +9.1 | no | 0.141 | 769 | 16.0 | 20.1 |
+| typical | -20 dBm | 0.325 | 0.50 | 0.331 / 0.330 | +6 | -1.2 | 0.5 | 0.141 | 799 | 15.9 | 20.1 |
+| fast_hot | -14 dBm | 0.225 | 0.25 | 0.165 / 0.166 | -60 | -2.8 | 0.7 | 0.250 | 623 | 25.1 | 18.7 |
+| fast_hot | -14 dBm | 0.225 | 0.50 | 0.165 / 0.166 | -60 | -3.4 | 0.8 | 0.250 | 624 | 25.1 | 18.7 |
+| fast_hot | -20 dBm | 0.225 | 0.25 | 0.176 / 0.175 | -50 | -1.5 | 0.6 | 0.141 | 286 | 13.8 | 18.9 |
+| fast_hot | -20 dBm | 0.225 | 0.50 | 0.176 / 0.175 | -50 | -1.9 | 0.6 | 0.141 | 286 | 13.8 | 18.9 |
+| slow_cold | -14 dBm | 0.450 | 0.25 | 0.405 / 0.407 | -45 | +74.2 | no | 0.221 | 719 | 29.2 | 20.9 |
+| slow_cold | -14 dBm | 0.450 | 0.50 | 0.457 / 0.455 | +7 | -0.6 | 0.4 | 0.220 | 1768 | 23.5 | 21.1 |
+| slow_cold | -20 dBm | 0.425 | 0.25 | 0.406 / 0.406 | -19 | +74.2 | no | 0.136 | 477 | 19.1 | 21.1 |
+| slow_cold | -20 dBm | 0.425 | 0.50 | 0.457 / 0.456 | +32 | -0.6 | 0.4 | 0.135 | 1318 | 16.1 | 21.3 |
+
+The ideal source does not stop without RF, so that variant's no-RF row only shows the sensitivity: about
+80 to 87 mV of Vc at fast_hot gives 32 nA through the stage, above the whole 30 nA row. The real pump must
+deliver nothing without RF.
+
+What the runs show:
+- The replica tracks the corner. With a fixed 10 nA, Vc is 0.33 V at typical and 0.46 V at slow_cold, inside
+  the windows, and the same at -14 and -20 dBm within 2 mV. At fast_hot it lands 50 to 60 mV low (0.165 to
+  0.176 V against 0.225 V), so the replica-to-main ratio is not constant there. A pump whose current rises
+  about three times from typical to fast_hot, or a replica two to three times narrower at fast_hot's
+  leakage, would bring it in.
+- 10 nA on the 99 fF hold capacitor moves Vc at about 0.1 V/us. Presets within 0.1 V settle in 0.4 to 0.8 us,
+  and the 0.25 V preset at slow_cold is still 45 mV short after 2 us. Settling within 1 us from any preset
+  needs about 20 nA during the approach, which must not move the level.
+- The replica and pump devices add little to a(k). Cin per stage is 19.9 fF (typical, ideal pump, no pump
+  capacitors) and 21.0 fF with the first cut's pump, about 1 fF per stage, against a 54 fF pump capacitor per
+  gate in the present stage.
+- Without RF the first cut leaves Vc under 1 mV and the stage carries 5.2 nA at fast_hot, 70 C, well inside
+  the 30 nA row.
+- The first cut's pump delivers far less than the replica draws at every corner, so Vc ends 50 to 200 mV
+  below the best (doc/failures/comp_pump_strength.md).
+
+## Checks of the bench
+
+- With both replicas removed from the first cut (a copy with XRs and XRr commented out, run with `-variant`, slow_cold), the 0.50 V preset held at 0.499 / 0.501 V
+  (drift +0.2 mV/us) instead of decaying to 0.405 V, and the 0.25 V preset still held. Iout at -14 dBm rose
+  from 643 to 2417 nA and the stage efficiency fell from 28.6 to 14.8%, as the Vc study predicts for
+  0.50 V at that corner. The replica is the only return, and the pump adds nothing even unloaded.
+- With both replicas removed from the ideal-pump stage in the same way (fast_hot), Vc ran up at 78 to 97 mV/us past 0.39 to
+  0.69 V, and the stage turned to reverse conduction (Iout down to -98 uA at -14 dBm from the 0.50 V preset).
+- With the eight pump devices 13 times wider (w = 2 um in a copy, slow_cold) the result was unchanged, 0.249 V from the 0.25 V
+  preset and 0.405 V from 0.50 V, while Cin rose from 22.1 to 26.5 fF.
+
+## Running
+
+    make comp_study
+
+runs the first cut at every corner and power with its no-RF row (about 4 minutes on two cores), then the
+ideal-pump variant. Runs are written under build/comp_study and build/comp_ideal_pump.
+`tclsh study/comp/comp.tcl table` reprints the table, and `-variant FILE` before `run` or `table` runs a
+modified copy of the stage.
