@@ -54,9 +54,9 @@ same current through every stage, so the stage's current is compared with the wh
 
 ## Results
 
-The comp_stage runs were simulated with `make comp_study` at commit cf29143 and printed by
-`tclsh study/comp/comp.tcl table` at commit 7d4459c (the netlist is the same). The ideal-pump runs are from
-`tclsh study/comp/comp.tcl -variant study/comp/ideal_pump.sp run` at commit 7d4459c.
+Both tables and the no-RF row come from `make comp_study` at commit 662f2ab, which reproduced the first
+runs of cf29143 and 7d4459c to the last printed digit. The checks below were run with `-variant` on copies
+of the stage at commit 7d4459c.
 
 The first cut does not pump. From a 0.25 V preset its gates fall or stay, and from 0.50 V they decay toward
 the replica's level at every corner.
