@@ -56,7 +56,7 @@ same current through every stage, so the stage's current is compared with the wh
 
 Both tables and the no-RF row come from `make comp_study` at commit 662f2ab, which reproduced the first
 runs of cf29143 and 7d4459c to the last printed digit. The checks below were run with `-variant` on copies
-of the stage at commit 7d4459c.
+of the stage, with the driver of commit cf29143 for the first cut and of 7d4459c for the ideal pump.
 
 The first cut does not pump. From a 0.25 V preset its gates fall or stay, and from 0.50 V they decay toward
 the replica's level at every corner.
