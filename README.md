@@ -70,7 +70,7 @@ two cores; results in doc/vc_study.md):
     make vc_study
 
 Run the first cut of the replica-set compensation on one stage at every corner and power, and its return
-against an ideal pump (about 8 minutes on two cores; results in doc/comp_study.md):
+against an ideal pump (about 4 minutes on two cores; results in doc/comp_study.md):
 
     make comp_study
 

@@ -138,7 +138,7 @@ What the runs show:
 
     make comp_study
 
-runs the first cut at every corner and power with its no-RF row (about 4 minutes on two cores), then the
-ideal-pump variant. Runs are written under build/comp_study and build/comp_ideal_pump.
+runs the first cut at every corner and power with its no-RF row, then the
+ideal-pump variant, about 4 minutes in all on two cores. Runs are written under build/comp_study and build/comp_ideal_pump.
 `tclsh study/comp/comp.tcl table` reprints the table, and `-variant FILE` before `run` or `table` runs a
 modified copy of the stage.
