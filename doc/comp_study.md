@@ -106,12 +106,27 @@ The ideal source does not stop without RF, so that variant's no-RF row only show
 80 to 87 mV of Vc at fast_hot gives 32 nA through the stage, above the whole 30 nA row. The real pump must
 deliver nothing without RF.
 
+The ideal source's current was then set per corner in copies of ideal_pump.sp (`pump=25n` at fast_hot,
+`pump=5n` at slow_cold, `-variant` with the driver of commit cd361eb).
+
+| Corner | Pump nA | Power | preset V | Vc shunt / series V | error mV | drift mV/us | settled us | stage % |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot | 25 | -14 dBm | 0.25 | 0.209 / 0.208 | -17 | -0.0 | 0.2 | 23.5 |
+| fast_hot | 25 | -14 dBm | 0.50 | 0.209 / 0.208 | -17 | -0.0 | 0.3 | 23.5 |
+| fast_hot | 25 | -20 dBm | 0.25 | 0.214 / 0.212 | -13 | -0.0 | 0.2 | 13.0 |
+| fast_hot | 25 | -20 dBm | 0.50 | 0.214 / 0.212 | -13 | -0.0 | 0.3 | 13.0 |
+| slow_cold | 5 | -14 dBm | 0.25 | 0.329 / 0.331 | -121 | +40.8 | no | 29.4 |
+| slow_cold | 5 | -14 dBm | 0.50 | 0.438 / 0.436 | -14 | -3.9 | 0.7 | 26.2 |
+| slow_cold | 5 | -20 dBm | 0.25 | 0.330 / 0.331 | -95 | +40.8 | no | 18.8 |
+| slow_cold | 5 | -20 dBm | 0.50 | 0.438 / 0.437 | +13 | -3.9 | 0.7 | 17.5 |
+
 What the runs show:
 - The replica tracks the corner. With a fixed 10 nA, Vc is 0.33 V at typical and 0.46 V at slow_cold, inside
   the windows, and the same at -14 and -20 dBm within 2 mV. At fast_hot it lands 50 to 60 mV low (0.165 to
-  0.176 V against 0.225 V), so the replica-to-main ratio is not constant there. A pump whose current rises
-  about three times from typical to fast_hot, or a replica two to three times narrower at fast_hot's
-  leakage, would bring it in.
+  0.176 V against 0.225 V), so the replica-to-main ratio is not constant there. With 25 nA at fast_hot Vc is
+  0.208 to 0.214 V, inside the window, and with 5 nA at slow_cold it is 0.437 V from above. The pump must
+  therefore deliver about 5 to 10 nA at slow_cold and typical and about 25 nA at fast_hot, a rise that pump
+  devices of the same kind give by themselves.
 - 10 nA on the 99 fF hold capacitor moves Vc at about 0.1 V/us. Presets within 0.1 V settle in 0.4 to 0.8 us,
   and the 0.25 V preset at slow_cold is still 45 mV short after 2 us. Settling within 1 us from any preset
   needs about 20 nA during the approach, which must not move the level.
