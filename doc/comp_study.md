@@ -125,8 +125,8 @@ What the runs show:
   the windows, and the same at -14 and -20 dBm within 2 mV. At fast_hot it lands 50 to 60 mV low (0.165 to
   0.176 V against 0.225 V), so the replica-to-main ratio is not constant there. With 25 nA at fast_hot Vc is
   0.208 to 0.214 V, inside the window, and with 5 nA at slow_cold it is 0.437 V from above. The pump must
-  therefore deliver about 5 to 10 nA at slow_cold and typical and about 25 nA at fast_hot, a rise that pump
-  devices of the same kind give by themselves.
+  therefore deliver about 5 to 10 nA at slow_cold and typical and about 25 nA at fast_hot. Whether a ladder of
+  lv devices rises that much with the corner is open.
 - 10 nA on the 99 fF hold capacitor moves Vc at about 0.1 V/us. Presets within 0.1 V settle in 0.4 to 0.8 us,
   and the 0.25 V preset at slow_cold is still 45 mV short after 2 us. Settling within 1 us from any preset
   needs about 20 nA during the approach, which must not move the level.
