@@ -11,7 +11,7 @@ XMAP armb arm vstor vstor sg13_hv_pmos w=0.5u l=0.5u
 XMAN armb arm vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * TAIL REFERENCE
-XMR1 rsink pbias vstor vstor sg13_hv_pmos w=1u l=20u ; a quarter of Iu
+XMR1 rsink pbias vstor vstor sg13_hv_pmos w=1u l=40u ; an eighth of Iu
 XMR2 rsink rsink vss vss sg13_hv_nmos w=1u l=2u
 XMR3 tref rsink vss vss sg13_hv_nmos w=1u l=2u
 XMR4 tref tref vstor vstor sg13_hv_pmos w=5u l=0.5u ; W/L 10, sets the tail's gate
@@ -25,7 +25,7 @@ XCTG tgate vss cap_cmim w=26u l=26u ; 1 pF
 * vref comes from a source of a few Mohm. Without XCVR a boosted tail couples through XM2 and lifts vref by
 * 0.1 V on a storage edge, which cancels the error the edge makes.
 XCVR vref vss cap_cmim w=26u l=26u ; 1 pF, 3 us with the vref output
-XMT tail tgate vstor vstor sg13_hv_pmos w=15u l=0.5u ; three times XMR4, about 4 nA at rest, microamps on an edge
+XMT tail tgate vstor vstor sg13_hv_pmos w=20u l=0.5u ; four times XMR4, about 3 nA at rest, microamps on an edge
 XM1 under tap_lim tail tail sg13_hv_pmos w=6u l=2u ; 12 um2 for offset, wide enough for microamps
 XM2 over vref tail tail sg13_hv_pmos w=6u l=2u ; matches XM1
 XM3 under under vss vss sg13_hv_nmos w=1u l=1u
