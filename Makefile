@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study comp_study step_check generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check generated clean
 
 test: tests signoff
 
@@ -48,6 +48,19 @@ vc_study:
 comp_study:
 	tclsh study/comp/comp.tcl run
 	tclsh study/comp/comp.tcl -variant study/comp/ideal_pump.sp run
+
+# the class AB limiter of study/limiter/ in a copy of the project, on its own benches and limiter_leak, typical
+CANDIDATE := build/limiter_candidate
+CANDIDATE_BENCHES ?= limiter_step limiter_leak limiter_charged
+limiter_candidate:
+	rm -rf $(CANDIDATE) && mkdir -p $(CANDIDATE)
+	cp -r spice benches scripts signoff $(CANDIDATE)/
+	cp study/limiter/limiter.sp $(CANDIDATE)/spice/limiter.sp
+	cp study/limiter/limiter_charged.sp study/limiter/limiter_step.sp $(CANDIDATE)/benches/
+	cat study/limiter/benches.toml >> $(CANDIDATE)/signoff/maple_wick.toml
+	cd $(CANDIDATE) && for bench in $(CANDIDATE_BENCHES); do \
+		signoff sim signoff/maple_wick.toml $$bench --corner typical || exit 1; \
+	done
 
 # pce_m14 at typical with the 20 ps gear step against 10 ps and against trap; the sign-off run's post may
 # fail on the drift rule, which the rerun at the upper preset alone does not need

@@ -18,7 +18,7 @@ finding below was worked as a concrete case. A second review of the plan later a
      - Compensation from DC steps leaks 0.25 to 6 uA at 2.5 V, 70 C, fast_hot with no RF.
      - Serious
      - Vc comes from a per-device RF pump against a weak clamp and is zero without RF.
-     - rect_leakage (leakage bench), the stage bench's no-RF point, pce_m14dbm, vstor_m20dbm.
+     - rect_leakage (leakage bench, every stage node preset at its no-RF level and required to drift under 20 uV/us), the stage bench's no-RF point, pce_m14dbm, vstor_m20dbm.
    * - DR-2
      - Main gates follow the wrong terminal through their overlaps.
      - Serious
@@ -82,8 +82,8 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - DR-14
      - The limiter had no enable.
      - Minor
-     - The amplifier is enabled by PG.
-     - harvest, harvest_typical.
+     - The amplifier is enabled by PG. A 10 kohm load on PG turns the shunt on through the PG-gated level clamp. The class AB candidate in study/limiter/ is armed from pbias instead and is not in the product yet.
+     - harvest, harvest_typical. pg_load (printed row pg_load_shunt): 3.3 mA of shunt current at 2.5 V, typical, with 10 kohm on PG; on the pending list as pg_pad_load.
    * - DR-15
      - The start-up branch could run in test mode.
      - Minor
@@ -112,8 +112,8 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - R2-3
      - PG released before vref settles latches high between the thresholds.
      - Serious
-     - ready is delayed by a capacitor charged by Iu, and pgood adds its own release delay.
-     - pg_hold_tm and pg_hold_ramp (storage held at 1.72 V).
+     - ready is delayed by a capacitor charged by Iu, and pgood adds its own release delay. Once ready is high, a 0.6 pF capacitor holds iref's start node, so a fast storage edge cannot restart the delay.
+     - pg_hold_tm and pg_hold_ramp (storage held at 1.72 V), iref_edge_start and iref_edge_ready (iref_edge bench).
    * - R2-4
      - The 0 dBm run ends before the limiter loop takes over.
      - Serious
@@ -147,8 +147,8 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - DR-21
      - No mechanism of the first cut holds 3.0 V when 0 dBm arrives on a bare pad at 2.7 V with PG high.
      - Serious
-     - Not fixed. A loop enabled from the reference, with an error-driven output stage.
-     - None in the configuration yet. On the pending list under limiter_level_path.
+     - Not fixed in the product. The candidate of study/limiter/ (doc/limiter_candidate.md) is armed from pbias with an edge-boosted tail and a class AB output stage, and the kick is grounded once armed.
+     - None in the configuration yet. `make limiter_candidate` runs limiter_step and limiter_charged on the candidate: 2.932 V on the 0 dBm case at typical, 3.066 V on the 300 uA step. On the pending list under limiter_level_path.
    * - DR-22
      - The CPU plan did not fit: the limiter case from empty storage alone would take about 14 CPU-hours a corner on RF.
      - Serious

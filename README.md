@@ -85,6 +85,12 @@ against an ideal pump (about 4 minutes on two cores; results in doc/comp_study.m
 
     make comp_study
 
+Run the class AB limiter candidate of study/limiter/ in a copy of the project on its own benches
+(doc/limiter_candidate.md), and the 20 ps step of pce_m14 against 10 ps and trap (doc/step_check.md):
+
+    make limiter_candidate
+    make step_check
+
 Run the tests (the Tcl measurement tests, then `signoff run` on every configuration in signoff/):
 
     make test
@@ -116,6 +122,6 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNO
 | benches/ | ngspice decks, one per bench of the configuration; benches/include holds the T network and generated presets |
 | scripts/ | Tcl measurements run after a deck (PCE with the drift rule, S11, lv stress, PG thresholds, phase margin) |
 | tests/ | tests of the measurements; tests/cases holds their inputs |
-| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation) |
+| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation, study/limiter/: the class AB limiter candidate, study/step/: the step check) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review table and one note per design failure |
