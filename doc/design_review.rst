@@ -48,7 +48,7 @@ finding below was worked as a concrete case. A second review of the plan later a
      - A cold-start lock-up at -20 dBm could not be seen from a preset.
      - Serious
      - Vc from the RF swing.
-     - None yet. The cold start from 0 V at -20 dBm, slow_cold, is not built and is on the pending list.
+     - `make cold_start` (doc/cold_start.md): from 0 V at -20 dBm, slow_cold, storage stays at -1.0 to -1.5 mV for the 6 us run and no gate gathers compensation, so neither a start nor a lock-up is shown. On the pending list as cold_start_m20.
    * - DR-8
      - A 2.8 V limiter level left no room under 3.0 V.
      - Serious
