@@ -194,20 +194,12 @@ proc tables {corner_list} {
 
 # MAIN
 # -variant FILE runs a modified copy of the stage, with its logs in a folder of its own
-set mode run
 if {[lindex $argv 0] eq "-variant"} {
     set netlist [file normalize [lindex $argv 1]]
     set work [file join $root build comp_[file rootname [file tail $netlist]]]
     set argv [lrange $argv 2 end]
 }
-if {[lindex $argv 0] in {run table}} {
-    set mode [lindex $argv 0]
-    set argv [lrange $argv 1 end]
-}
-set chosen [expr {[llength $argv] > 0 ? $argv : [dict keys $corners]}]
-foreach corner $chosen {
-    if {![dict exists $corners $corner]} { error "unknown corner $corner" }
-}
+lassign [command_line $argv] mode chosen
 
 if {$mode eq "run"} {
     prepare $work

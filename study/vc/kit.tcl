@@ -34,6 +34,22 @@ proc prepare {work} {
     close $handle
 }
 
+# COMMAND LINE
+# [run|table] [CORNER ...]: the mode, run by default, and the corners, every corner by default
+proc command_line {arguments} {
+    global corners
+    set mode run
+    if {[lindex $arguments 0] in {run table}} {
+        set mode [lindex $arguments 0]
+        set arguments [lrange $arguments 1 end]
+    }
+    set chosen [expr {[llength $arguments] > 0 ? $arguments : [dict keys $corners]}]
+    foreach corner $chosen {
+        if {![dict exists $corners $corner]} { error "unknown corner $corner" }
+    }
+    return [list $mode $chosen]
+}
+
 # RUNS
 # at most $parallel ngspice processes, each deck's output in NAME.log beside it
 proc run_all {work jobs} {

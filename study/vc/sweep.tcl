@@ -243,15 +243,7 @@ proc tables {corner_list} {
 }
 
 # MAIN
-set mode run
-if {[lindex $argv 0] in {run table}} {
-    set mode [lindex $argv 0]
-    set argv [lrange $argv 1 end]
-}
-set chosen [expr {[llength $argv] > 0 ? $argv : [dict keys $corners]}]
-foreach corner $chosen {
-    if {![dict exists $corners $corner]} { error "unknown corner $corner" }
-}
+lassign [command_line $argv] mode chosen
 
 if {$mode eq "run"} {
     prepare $work
