@@ -17,44 +17,46 @@ maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for battery
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, in the `.ci/run` of
-revision 426ad93 from a fresh clone (`signoff run signoff/maple_wick.toml`, all three corners). Rows that are not
+revision a5e7d9d from a fresh clone (`signoff run signoff/maple_wick.toml`, all three corners). Rows that are not
 met stand in signoff/pending with their reasons.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7%, no figure (lower preset drifts 1.26 mV/us) | 2.8 / 4.8% | 6.0 / 5.6% | pce_m14 |
+| pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7%, no figure (lower preset drifts) | 2.8 / 4.8% | 6.0 / 5.6% | pce_m14 |
+| (printed) | power at RFIN / network loss, -14 dBm | | 13.3 / 26.2 uW, 16.6 / 22.6 uW | 6.2 / 32.1 uW, 8.6 / 30.1 uW | 20.8 / 15.2 uW, 21.2 / 14.6 uW | pce_m14 |
 | vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.31 / 0.43 V | 0.13 / 0.18 V | 0.55 / 0.58 V | vstor_m20 |
-| rect_leakage | reverse current, 2.5 V, 70 C, every node settled | at most 30 nA | 1.29 nA * | 0.126 nA * | 9.09 nA * | leakage |
+| rect_leakage | reverse current, 2.5 V, 70 C, every node settled | at most 30 nA | 1.29 nA | 0.126 nA | 9.09 nA | leakage |
 | harvest_typical | PG/storage at the end | at least 0.9 | 0.9999 (storage 1.675 V, 7.03% on VOUT) | | | harvest |
 | harvest | PG/storage at the end | at least 0.9 | 0.9999 | 0 (storage 1.655 V, below the threshold) | 0 (PG high from the preset, storage falls to 1.538 V) | harvest |
+| (printed) | power at RFIN / network loss, harvest | | 16.9 / 22.3 uW | 6.5 / 32.0 uW | 20.5 / 15.8 uW | harvest |
 | limiter_clamp | highest storage, 0 dBm, first 3 us | at most 3.0 V | 0.949 V | 1.033 V | 1.518 V | limiter |
 | lv_stress | largest sg13_lv terminal pair | at most 1.5 V | 0.870 V | 0.964 V | 0.807 V | limiter |
 | quiescent | current at 2.5 V, 27 C | at most 300 nA | 131 nA | | | quiescent |
 | limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak |
-| limiter_pm | worst phase margin | at least 45 deg | 41.6 deg (1 uA, 10 uF) | 39.5 deg (1 uA, 10 uF), two 300 uA runs end in an ngspice error | 44.9 deg (300 uA, 10 uF) | limiter_loop |
+| limiter_pm | worst phase margin | at least 45 deg | 41.6 deg (1 uA, 10 uF) | 39.5 deg (1 uA, 10 uF) | 44.9 deg (300 uA, 10 uF) | limiter_loop |
 | pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.788 V | 1.802 V | 1.752 V | pgood |
 | pg_hyst | PG hysteresis | at least 0.1 V | 0.176 V | 0.187 V | 0.164 V | pgood |
-| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.739 to 1.830 V | 1.752 to 1.845 V | 1.706 to 1.793 V | pgood |
-| pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.173 V | 0.184 V | 0.161 V | pgood |
+| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.751 to 1.814 V | 1.766 to 1.829 V | 1.715 to 1.779 V | pgood |
+| pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.175 V | 0.185 V | 0.162 V | pgood |
 | startup_pg_low | highest PG below 1.65 V | at most 0.3 V | 0.8 mV | 0.9 mV | 1.5 mV | startup |
-| core start (printed) | storage where the iref core starts, 10 us ramp | | 1.09 V * | 1.17 V * | 1.07 V * | startup |
+| (printed) | storage where the iref core starts, 10 us ramp | | 1.09 V | 1.18 V | 1.07 V | startup |
 | startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup |
 | startup_tm_release | PG/storage after TM falls | at least 0.9 | 1.0 | 1.0 | 1.0 | tm_release |
-| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.091 nA | 0.023 nA | 0.437 nA | tm_leak |
-| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | 1.0 uV | 0.5 uV | 1.5 uV | pg_hold |
-| iref_edge_start | iref start node during fast storage edges | at most 0.3 V | 0.122 V * | 0.123 V * | 0.120 V * | iref_edge |
-| iref_edge_ready | ready/storage during the same edges | at least 0.95 | 0.996 * | 0.996 * | 0.997 * | iref_edge |
-| pg_load_shunt (stretch) | limiter shunt below 2.55 V, 10 kohm on PG | at most 10 uA | 3.3 mA * | 2.9 uA * | 8.8 mA * | pg_load |
-| divider_edge_min | lowest tap share of a storage step | at least 0.75 | 0.838 | 0.850 | 0.822 | divider_step |
+| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.091 nA | 0.023 nA | 0.439 nA | tm_leak |
+| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | 1.0 uV | 0.5 uV | 1.4 uV | pg_hold |
+| divider_edge_min | lowest tap share of a storage step | at least 0.75 | 0.838 | 0.849 | 0.822 | divider_step |
 | divider_edge_max | highest tap share of a storage step | at most 1.25 | 0.978 | 0.954 | 0.995 | divider_step |
+| iref_edge_start | iref start node during fast storage edges | at most 0.3 V | 0.122 V | 0.123 V | 0.120 V | iref_edge |
+| iref_edge_ready | ready/storage during the same edges | at least 0.95 | 0.996 | 0.996 | 0.997 | iref_edge |
+| pg_load_shunt (stretch) | limiter shunt below 2.55 V, 10 kohm on PG | at most 10 uA | 3.3 mA | 2.9 uA | 8.8 mA | pg_load |
 
-Figures marked * come from `signoff sim signoff/maple_wick.toml BENCH --corner CORNER` on revision 41668fe,
-after the iref start-node hold and the settled leakage bench, not from the CI run.
 Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The efficiency benches
 give no PCE, because the lower preset of every corner still drifts more than 1 mV/us at the end of the 5 us run.
-At typical the harvest run starts at 1.77 V with PG low, PG stays low at 1 us (0.08 uV) and is high for the last
-4.5 us. The model is not built, so model_pce has no figure. The quiescent current is the whole PMU at 2.5 V with
-
+The printed power at RFIN and network loss are read over the last window, and doc/step_check.md shows that the
+split between the two moves by about 10% with the step while PCE does not. At typical the harvest run starts at
+1.77 V with PG low, PG stays low at 1 us and is high for the last 4.5 us. The model is not built, so model_pce has
+no figure. The quiescent figure is the whole chip's current from storage at 2.5 V with no RF and VOUT unloaded,
+the rectifier's reverse current included. All twelve limiter_loop runs now reach their end.
 
 The pgood block carries a 50 pF reservoir on storage, so that PG's own 5 pF edge does not pull a bare storage
 pad below the falling threshold (doc/failures/pg_edge_storage_dip.md). The TM pull-down is a long sg13_hv NMOS
@@ -95,12 +97,24 @@ Run the tests (the Tcl measurement tests, then `signoff run` on every configurat
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. The whole `.ci/run` of revision 426ad93, from a fresh
-clone with an empty HOME, took 6126 s (102 minutes) on 8 cores and ended SIGNOFF OPEN. It used 479 CPU-minutes
-(user and system time of the whole run), while three other single-threaded simulations shared the machine. Most
-of it goes to the fifteen RF transients, about 190 CPU-seconds per simulated microsecond each: the three 8 us
-harvest runs took about an hour each. A 2-core machine would need about four hours, against a CI aim of 30
-minutes on 8 cores and 200 CPU-minutes.
+`.ci/run` installs what is missing and calls `make test`. The whole `.ci/run` of revision a5e7d9d, from a fresh
+clone with an empty HOME, took 6345 s (106 minutes) on 8 cores, ended SIGNOFF OPEN and used 503 CPU-minutes
+(user and system time of the whole run). One single-threaded cold-start run shared the machine for about 30
+minutes of it. CI aims at 30 minutes on 8 cores and 200 CPU-minutes, so a 2-core machine would need over four
+hours and the RF benches must shrink. The time of each bench below is the wall clock of its runs in that CI,
+summed, so the RF runs count the time they waited for a core.
+
+| Bench | Runs | Minutes, all runs | Minutes, longest run |
+|---|---|---|---|
+| harvest | 3 | 197 | 66 |
+| pce_m14 | 3 | 129 | 45 |
+| vstor_m20 | 3 | 121 | 41 |
+| limiter | 3 | 76 | 26 |
+| pgood | 63 | 13 | under 1 |
+| startup | 6 | 3 | 1 |
+| limiter_loop | 12 | 3 | 1 |
+| tm_release, divider_step, pg_load | 3 each | 1 each | under 1 |
+| limiter_leak, pg_hold, iref_edge, leakage, tm_leak, quiescent | 16 | under 1 each | under 1 |
 
 ## Tools
 
