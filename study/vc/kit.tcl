@@ -50,6 +50,25 @@ proc command_line {arguments} {
     return [list $mode $chosen]
 }
 
+# WINDOWS
+# Control lines that integrate each vector over consecutive windows of a run and echo one win: line per window
+proc window_lines {names length window} {
+    set text ""
+    set count [expr {round($length / $window)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set t0 [format %.6g [expr {$k * $window}]]
+        set t1 [format %.6g [expr {($k + 1) * $window}]]
+        set echoed {}
+        foreach name $names {
+            append text "  let m_$name = 1e40\n"
+            append text "  meas tran m_$name integ $name from=$t0 to=$t1\n"
+            lappend echoed "\$&m_$name"
+        }
+        append text "  echo \"win: \$preset $t1 [join $echoed { }]\"\n"
+    }
+    return $text
+}
+
 # RUNS
 # at most $parallel ngspice processes, each deck's output in NAME.log beside it
 proc run_all {work jobs} {

@@ -45,18 +45,7 @@ proc deck_text {corner power} {
     append text "  let vcr = v(dn)-v(xdut.gr)\n"
     append text "  let asin = v(xdut.a)*sin(2*pi*2.4e9*time)\n"
     append text "  let iout = i(vdn)\n"
-    set count [expr {round($length / $window)}]
-    for {set k 0} {$k < $count} {incr k} {
-        set t0 [format %.6g [expr {$k * $window}]]
-        set t1 [format %.6g [expr {($k + 1) * $window}]]
-        set names {}
-        foreach name {vcs vcr asin iout} {
-            append text "  let m_$name = 1e40\n"
-            append text "  meas tran m_$name integ $name from=$t0 to=$t1\n"
-            lappend names "\$&m_$name"
-        }
-        append text "  echo \"win: \$preset $t1 [join $names { }]\"\n"
-    }
+    append text [window_lines {vcs vcr asin iout} $length $window]
     append text "  destroy all\n"
     append text "end\n"
     append text "quit\n"
