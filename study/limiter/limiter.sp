@@ -7,13 +7,13 @@ XMA arm pbias vstor vstor sg13_hv_pmos w=1u l=5u ; unit mirror, Iu charges arm
 XCA arm vss cap_cmim w=8u l=8u ; 0.1 pF, about 20 us at Iu, lets vref settle first
 XMAR arm tmi vss vss sg13_hv_nmos w=0.5u l=0.5u ; reset in test mode
 XMAL arm vss vss vss sg13_hv_nmos w=1u l=0.45u ; off leakage, lets arm fall when the bias is gone
-XMAP armb arm vstor vstor sg13_hv_pmos w=0.5u l=0.5u
-XMAN armb arm vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMAP armb arm vstor vstor sg13_hv_pmos w=0.5u l=0.5u ; logic, drives two switch gates
+XMAN armb arm vss vss sg13_hv_nmos w=0.5u l=0.5u ; logic, matches XMAP
 
 * TAIL REFERENCE
 XMR1 rsink pbias vstor vstor sg13_hv_pmos w=1u l=40u ; an eighth of Iu
-XMR2 rsink rsink vss vss sg13_hv_nmos w=1u l=2u
-XMR3 tref rsink vss vss sg13_hv_nmos w=1u l=2u
+XMR2 rsink rsink vss vss sg13_hv_nmos w=1u l=2u ; diode for the eighth-Iu branch
+XMR3 tref rsink vss vss sg13_hv_nmos w=1u l=2u ; 1:1 mirror of XMR2 into XMR4
 XMR4 tref tref vstor vstor sg13_hv_pmos w=5u l=0.5u ; W/L 10, sets the tail's gate
 
 * The tail gate follows tref through about 1 us. A storage edge therefore raises the tail's source-gate
@@ -28,7 +28,7 @@ XCVR vref vss cap_cmim w=26u l=26u ; 1 pF, 3 us with the vref output
 XMT tail tgate vstor vstor sg13_hv_pmos w=20u l=0.5u ; four times XMR4, about 3 nA at rest, microamps on an edge
 XM1 under tap_lim tail tail sg13_hv_pmos w=6u l=2u ; 12 um2 for offset, wide enough for microamps
 XM2 over vref tail tail sg13_hv_pmos w=6u l=2u ; matches XM1
-XM3 under under vss vss sg13_hv_nmos w=1u l=1u
+XM3 under under vss vss sg13_hv_nmos w=1u l=1u ; load diode, 1 um like the output mirrors it feeds
 XM4 over over vss vss sg13_hv_nmos w=1u l=1u ; matches XM3
 
 * CLASS AB OUTPUT
@@ -37,7 +37,7 @@ XM4 over over vss vss sg13_hv_nmos w=1u l=1u ; matches XM3
 * carries more than XM6 and holds the gate up at rest.
 XM8 gate under vss vss sg13_hv_nmos w=1u l=1u ; pull-down, mirrors XM3
 XM5 pup over vss vss sg13_hv_nmos w=1u l=1u ; mirrors XM4
-XM6 pup pup vstor vstor sg13_hv_pmos w=2u l=1u
+XM6 pup pup vstor vstor sg13_hv_pmos w=2u l=1u ; diode for XM7, same size so the mirror is 1:1
 XM7 gate pup vstor vstor sg13_hv_pmos w=2u l=1u ; pull-up, mirrors XM6
 
 * SHUNT
