@@ -43,11 +43,14 @@ vc_study:
 	tclsh study/vc/sweep.tcl run
 	tclsh study/vc/pump.tcl run
 
-# the compensated stage from two gate presets at every corner and power, its no-RF leakage, then its
-# replica return against an ideal pump
+# the compensated stage from two gate presets at every corner and power, its no-RF leakage, its replica
+# return against an ideal pump, the bootstrapped pump, a transistor-limited pump and the replica's current
 comp_study:
 	tclsh study/comp/comp.tcl run
 	tclsh study/comp/comp.tcl -variant study/comp/ideal_pump.sp run
+	tclsh study/comp/comp.tcl -variant study/comp/boot_stage.sp run
+	tclsh study/comp/comp.tcl -variant study/comp/device_pump.sp run
+	tclsh study/comp/replica_iv.tcl run
 
 # the class AB limiter of study/limiter/ in a copy of the project, on its own benches and limiter_leak, typical
 CANDIDATE := build/limiter_candidate
