@@ -82,8 +82,9 @@ two cores; results in doc/vc_study.md):
 
     make vc_study
 
-Run the first cut of the replica-set compensation on one stage at every corner and power, and its return
-against an ideal pump (about 4 minutes on two cores; results in doc/comp_study.md):
+Run the first cut of the replica-set compensation on one stage at every corner and power, its return
+against an ideal pump, the bootstrapped pump and a device-limited pump (about 8 minutes on two cores; results
+in doc/comp_study.md):
 
     make comp_study
 

@@ -7,7 +7,9 @@ where the replica carries the pump's current. The main device's reverse leakage 
 the pump current, which is the quantity the Vc study (doc/vc_study.md) finds nearly constant at the best Vc.
 Without RF the pump stops and the replica returns Vc to zero (DR-1).
 
-The product rectifier is unchanged. Every figure here comes from the schematic with the kit's models.
+A second pump with bootstrapped transfer devices, and two runs that ask what the replica needs from a pump,
+follow the first cut. The product rectifier is unchanged. Every figure here comes from the schematic with
+the kit's models.
 
 ## Circuit
 
@@ -138,6 +140,112 @@ What the runs show:
 - The first cut's pump delivers far less than the replica draws at every corner, so Vc ends 50 to 200 mV
   below the best (doc/failures/comp_pump_strength.md).
 
+## Bootstrapped pump
+
+`boot_stage.sp` keeps the first cut's two-stage ladder and replica and changes two things. The last transfer
+device of each pump takes its gate from a bootstrap node g2, which a 3.8 fF capacitor ties to x2 and a
+minimum device holds one swing below it, so that device no longer conducts with only its forward drop. Every
+pump device is 1 um wide instead of 0.15 um, so its strength at the preset Vc is well above the replica's.
+
+| Device | Shunt gate | Series gate | Size | Role |
+|---|---|---|---|---|
+| replica | XRs | XRr | 0.15/0.13 um | return from n, as in comp_stage |
+| pump capacitor 1 | XP1s (dp to x1s) | XP1r (a to x1r) | 3.8 fF | drive |
+| clamp 1 | XC1s | XC1r | 1/0.13 um | top of x1 at n, gate on the hold node |
+| transfer 1 | XT1s | XT1r | 1/0.13 um | y1 to the bottom of x1, gate on x2 |
+| pump capacitor 2 | XP2s | XP2r | 3.8 fF | x1 to x2 |
+| reservoir | XY1s | XY1r | 7.3 fF | y1 to n |
+| clamp 2 | XC2s | XC2r | 1/0.13 um | top of x2 at y1, gate on the hold node |
+| transfer 2 | XT2s | XT2r | 1/0.13 um | hold node to the bottom of x2, gate on g2 |
+| bootstrap capacitor | XG2s | XG2r | 3.8 fF | g2 follows x2 |
+| bootstrap clamp | XB2s | XB2r | 0.15/0.13 um | top of g2 at the hold node |
+
+The stage has 16 transistors, against 14 in the first cut and 10 in the product stage. The table comes from
+`make comp_study` at commit f3d2d21, which reproduced both tables above to the last printed digit.
+
+| Corner | Power | best Vc V | preset V | Vc shunt / series V | error mV | drift mV/us | settled us | Va a(k) V | Iout nA | stage % | Cin fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | -14 dBm | 0.350 | 0.25 | 0.232 / 0.221 | -129 | -5.7 | no | 0.224 | 92 | 23.2 | 23.3 |
+| typical | -14 dBm | 0.350 | 0.50 | 0.276 / 0.255 | -95 | -20.6 | no | 0.224 | 242 | 21.5 | 23.4 |
+| typical | -20 dBm | 0.325 | 0.25 | 0.223 / 0.219 | -106 | -7.3 | no | 0.137 | 51 | 14.9 | 23.5 |
+| typical | -20 dBm | 0.325 | 0.50 | 0.266 / 0.242 | -83 | -21.6 | no | 0.137 | 118 | 13.2 | 23.6 |
+| fast_hot | -14 dBm | 0.225 | 0.25 | 0.158 / 0.088 | -137 | -15.3 | no | 0.242 | 186 | 15.8 | 22.1 |
+| fast_hot | -14 dBm | 0.225 | 0.50 | 0.126 / 0.083 | -142 | -21.4 | no | 0.242 | 128 | 5.1 | 22.3 |
+| fast_hot | -20 dBm | 0.225 | 0.25 | 0.112 / 0.086 | -139 | -20.7 | no | 0.137 | 45 | 9.8 | 22.2 |
+| fast_hot | -20 dBm | 0.225 | 0.50 | 0.104 / 0.085 | -140 | -22.8 | no | 0.137 | 39 | 2.0 | 22.5 |
+| slow_cold | -14 dBm | 0.450 | 0.25 | 0.249 / 0.251 | -201 | -0.2 | held | 0.215 | 6 | 11.5 | 24.6 |
+| slow_cold | -14 dBm | 0.450 | 0.50 | 0.399 / 0.397 | -53 | -17.3 | no | 0.215 | 453 | 26.5 | 24.7 |
+| slow_cold | -20 dBm | 0.425 | 0.25 | 0.249 / 0.250 | -176 | -0.2 | held | 0.132 | 4 | 7.8 | 24.8 |
+| slow_cold | -20 dBm | 0.425 | 0.50 | 0.397 / 0.397 | -28 | -17.0 | no | 0.132 | 317 | 17.9 | 24.9 |
+
+| Corner | no RF: Vc shunt / series mV | current into d(k) nA |
+|---|---|---|
+| typical | 0.02 / -0.00 | -0.09 |
+| fast_hot | 0.91 / -0.38 | -5.15 |
+| slow_cold | 0.00 / 0.00 | -0.00 |
+
+The bootstrapped pump does no better than the first cut. Vc again ends 50 to 200 mV below the best value, no
+run settles, the 0.25 V preset is held at slow_cold, and Cin rises by 2.3 fF per stage at typical (23.3
+against 21.0 fF), about half a point of PCE. Without RF Vc stays under 1 mV and the stage carries 5.2 nA at
+fast_hot. The reasons are in doc/failures/comp_pump_bootstrap.md.
+
+## What sets the level
+
+Two further runs ask what kind of pump current the replica can turn into a level that follows the corner.
+
+`replica_iv.tcl` gives the replica's DC current against Vc, with a(k) at 1.0 V and its well 0.09 V above
+(`make comp_study`, commit f3d2d21).
+
+| Vc V | typical nA | fast_hot nA | slow_cold nA |
+|---|---|---|---|
+| 0.200 | 0.14 | 12.1 | 0.0011 |
+| 0.225 | 0.29 | 22.5 | 0.0026 |
+| 0.300 | 2.71 | 131 | 0.032 |
+| 0.325 | 5.69 | 222 | 0.076 |
+| 0.350 | 11.9 | 361 | 0.18 |
+| 0.425 | 98.9 | 1180 | 2.29 |
+| 0.450 | 186 | 1620 | 5.38 |
+
+At each corner's best Vc the replica carries 22.5 nA (fast_hot, 0.225 V), 5.7 to 11.9 nA (typical) and 2.3
+to 5.4 nA (slow_cold), a spread of about ten. At one Vc the same device spreads by about four thousand
+(0.30 V). The pump current must therefore rise about ten times from slow_cold to fast_hot while every lv
+transistor current rises thousands of times.
+
+`device_pump.sp` replaces the ideal 10 nA source by an sg13_lv PMOS of the replica's size, saturated into a
+deep node, with its gate held 0.33 V below the hold node by an ideal source. It stands for a pump whose
+current is set by a transistor, and like ideal_pump.sp it may not be used in the product (`make
+comp_study`, commit f3d2d21).
+
+| Corner | Power | preset V | Vc shunt / series V | error mV | drift mV/us | settled us | stage % |
+|---|---|---|---|---|---|---|---|
+| typical | -14 dBm | 0.25 | 0.281 / 0.291 | -69 | +10.2 | no | 27.2 |
+| typical | -14 dBm | 0.50 | 0.297 / 0.301 | -53 | -8.0 | no | 26.6 |
+| typical | -20 dBm | 0.25 | 0.287 / 0.291 | -38 | +10.6 | no | 17.2 |
+| typical | -20 dBm | 0.50 | 0.300 / 0.302 | -25 | -7.3 | no | 16.9 |
+| fast_hot | -14 dBm | 0.25 | 0.290 / 0.297 | +72 | +0.0 | 0.1 | 16.3 |
+| fast_hot | -14 dBm | 0.50 | 0.290 / 0.297 | +72 | +0.0 | 0.1 | 16.3 |
+| fast_hot | -20 dBm | 0.25 | 0.295 / 0.297 | +72 | +0.0 | 0.1 | 8.6 |
+| fast_hot | -20 dBm | 0.50 | 0.295 / 0.297 | +72 | +0.0 | 0.1 | 8.6 |
+| slow_cold | -14 dBm | 0.25 | 0.249 / 0.252 | -201 | +0.4 | held | 14.4 |
+| slow_cold | -14 dBm | 0.50 | 0.405 / 0.404 | -46 | -16.7 | no | 29.2 |
+| slow_cold | -20 dBm | 0.25 | 0.250 / 0.251 | -175 | +0.4 | held | 9.1 |
+| slow_cold | -20 dBm | 0.50 | 0.405 / 0.404 | -21 | -16.7 | no | 19.1 |
+
+At fast_hot Vc settles at 0.290 to 0.297 V, and at typical both presets close in on about 0.30 V from either
+side. The level is the same at both corners and both powers, close to the drive, and fast_hot loses about 7
+points of stage efficiency against the ideal 25 nA source (16.3 against 23.5% at -14 dBm). At slow_cold both
+the source and the replica carry well under a nanoamp near 0.3 V, so neither preset moves far in 2 us.
+
+What the runs show:
+- A pump whose current is set by an lv transistor meets the replica with the same I0 on both sides, so the
+  corner cancels and Vc follows the pump's drive, not the threshold (doc/failures/comp_replica_reference.md).
+- A pump whose current is set by its capacitors does not scale with I0, but at 2.4 GHz each femtofarad moves
+  10 nA with 4 mV across it. Such a pump behaves as a voltage source at its open level, which follows the
+  swing, so the replica would have to carry microamps, about as much as a main device, to move the level.
+- The replica half of the design therefore stands only with a reference current that spreads about ten
+  times over the corners and does not depend on the swing, and no pump of lv devices inside one stage
+  provides that. The comp_pump item stays open.
+
 ## Checks of the bench
 
 - With both replicas removed from the first cut (a copy with XRs and XRr commented out, run with `-variant`, slow_cold), the 0.50 V preset held at 0.499 / 0.501 V
@@ -149,11 +257,22 @@ What the runs show:
 - With the eight pump devices 13 times wider (w = 2 um in a copy, slow_cold) the result was unchanged, 0.249 V from the 0.25 V
   preset and 0.405 V from 0.50 V, while Cin rose from 22.1 to 26.5 fF.
 
+- With the bootstrap of boot_stage.sp removed (a copy with XT2s and XT2r diode-connected on x2 again, run
+  with `-variant` at commit f3d2d21, typical and slow_cold), Vc rose by -1 to +32 mV and matched the
+  first cut's table within 1 mV, for example 0.275 / 0.274 V against 0.266 / 0.242 V (typical, -20 dBm,
+  0.50 V preset). The bootstrapped transfer device adds a return rather than a pump.
+- With both replicas removed from boot_stage.sp (same commit and corners), the 0.50 V preset fell to
+  0.482 / 0.473 V at slow_cold instead of 0.399 / 0.397 V, and Iout at -14 dBm rose from 453 to 1739 nA
+  while the stage efficiency fell from 26.5 to 16.3%. At typical it fell to 0.399 / 0.288 V. Even unloaded
+  the pump does not hold 0.50 V.
+
 ## Running
 
     make comp_study
 
-runs the first cut at every corner and power with its no-RF row, then the
-ideal-pump variant, about 4 minutes in all on two cores. Runs are written under build/comp_study and build/comp_ideal_pump.
+runs the first cut at every corner and power with its no-RF row, then the ideal-pump, bootstrapped-pump and
+device-limited variants and the replica's current, about 8 minutes in all on two cores (run at commit
+f3d2d21). Runs are written under build/comp_study, build/comp_ideal_pump, build/comp_boot_stage,
+build/comp_device_pump and build/comp_replica_iv.
 `tclsh study/comp/comp.tcl table` reprints the table, and `-variant FILE` before `run` or `table` runs a
 modified copy of the stage.
