@@ -20,7 +20,7 @@ XAs gs dp a dn sg13_hv_pmos w=0.3u l=0.45u
 XRs a gs gs dn sg13_lv_pmos w=0.15u l=0.13u              ; replica of XMs at 1/53 of its width, sets the level
 
 * shunt pump
-XP1s dp x1s cap_cmim w=1.6u l=1.6u                       ; 3.8 fF, several times the x1s node
+XP1s dp x1s cap_cmim w=1.6u l=1.6u                       ; 3.8 fF as in the first cut, so the ladders compare
 XC1s x1s gs a dn sg13_lv_pmos w=1u l=0.13u               ; 1 um carries tens of nA at the preset Vc (typical)
 XY1s y1s a cap_cmim w=2.2u l=2.2u                        ; 7.3 fF, keeps y1s on a(k) against the device loads
 XT1s y1s x2s x1s dn sg13_lv_pmos w=1u l=0.13u            ; gate on x2s, which sits below x1s by one pump step
