@@ -243,8 +243,8 @@ What the runs show:
   10 nA with 4 mV across it. Such a pump behaves as a voltage source at its open level, which follows the
   swing, so the replica would have to carry microamps, about as much as a main device, to move the level.
 - The replica half of the design therefore stands only with a reference current that spreads about ten
-  times over the corners and does not depend on the swing, and no pump of lv devices inside one stage
-  provides that. The comp_pump item stays open.
+  times over the corners and does not depend on the swing. We have found no way to make one from lv
+  devices inside a stage, so the comp_pump item stays open.
 
 ## Checks of the bench
 
