@@ -138,7 +138,7 @@ finding below was worked as a concrete case. A second review of the plan later a
      - A one-stage Vc pump tops out near 0.25 V, while slow_cold at -20 dBm needs about 0.39 V from 0.12 V of swing.
      - Serious
      - Not fixed. Compensated pump devices, two stages if needed, with the pump capacitors counted in Cin.
-     - The pump runs of doc/vc_study.md: the present pump settles at or below 0.20 V from 0.118 V of swing at slow_cold, against the 0.425 to 0.450 V needed. vstor_m20dbm is pending at every corner.
+     - The pump runs of doc/vc_study.md: the present pump settles at or below 0.20 V from 0.118 V of swing at slow_cold, against the 0.425 to 0.450 V needed. vstor_m20dbm is pending at every corner. `make comp_study` (doc/comp_study.md, commit f3d2d21): a two-stage pump whose last transfer device is bootstrapped, with 1 um devices, does no better than the first cut (0.40 V from 0.50 V at slow_cold, the 0.25 V preset held) and adds 2.3 fF per stage. A transistor-limited pump against the replica gives about 0.30 V at both fast_hot and typical, so a replica-set level also needs a current reference that no lv pump inside the stage supplies.
    * - DR-20
      - The plan put the hysteresis segment on the wrong side of tap_lim for the limiter.
      - Serious
