@@ -1,17 +1,43 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/lvstress.tcl [RUNLOG]   (default $SIGNOFF_DIR/run.log)
 # Prints lv_stress_v, the largest terminal-pair voltage over the lvpair: lines that
-# benches/include/lvpairs.tcl makes the deck print, and names the pair.
+# benches/include/lvpairs.tcl makes the deck print, and names the pair. A deck that runs more than one
+# transient prints "lvpair_run: NAME" ahead of each run's lines, and every run must be complete.
 
 namespace eval lvstress {}
 
+# Checks that one run printed exactly its announced number of pairs
+proc lvstress::close_run {run expected count} {
+    set label [expr {$run eq "" ? "" : "run $run: "}]
+    if {$expected eq ""} {
+        error "${label}no lvpair_count: line"
+    }
+    if {$count != $expected} {
+        error "${label}$count lvpair lines, $expected expected"
+    }
+}
+
 proc lvstress::measure {text} {
+    set run ""
+    set runs {}
     set expected ""
     set worst ""
     set count 0
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp {^lvpair_count:\s*(\S+)$} $line -> value]} {
+        if {[regexp {^lvpair_run:\s*(\S+)$} $line -> name]} {
+            if {$name in $runs} {
+                error "run $name printed twice"
+            }
+            if {$run ne "" || $expected ne "" || $count} {
+                close_run $run $expected $count
+            }
+            lappend runs $name
+            set run $name
+            set expected ""
+            set count 0
+            array unset seen
+        } elseif {[regexp {^lvpair_count:\s*(\S+)$} $line -> value]} {
             if {![string is integer -strict $value] || $value < 1} {
                 error "bad pair count '$value'"
             }
@@ -38,12 +64,7 @@ proc lvstress::measure {text} {
             }
         }
     }
-    if {$expected eq ""} {
-        error "no lvpair_count: line"
-    }
-    if {$count != $expected} {
-        error "$count lvpair lines, $expected expected"
-    }
+    close_run $run $expected $count
     return $worst
 }
 

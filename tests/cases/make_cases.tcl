@@ -120,6 +120,10 @@ write lv_inf.log "lvpair_count: 2\nlvpair: a:b 0.40\nlvpair: b:c inf\n"
 write lv_count_long.log "lvpair_count: 2\nlvpair: a:b 0.40\nlvpair: b:c 0.90\nlvpair: 0:c 1.20\n"
 write lv_repeated.log "lvpair_count: 3\nlvpair: a:b 0.40\nlvpair: a:b 1.30\nlvpair: 0:c 1.20\n"
 write lv_two_counts.log "lvpair_count: 2\nlvpair: a:b 0.40\nlvpair_count: 2\nlvpair: 0:c 1.20\n"
+write lv_runs_worst_second.log "lvpair_run: charged\nlvpair_count: 2\nlvpair: a:b 0.40\nlvpair: 0:c 0.90\nlvpair_run: empty\nlvpair_count: 2\nlvpair: a:b 1.10\nlvpair: 0:c 0.30\n"
+write lv_runs_short.log "lvpair_run: charged\nlvpair_count: 2\nlvpair: a:b 0.40\nlvpair: 0:c 0.90\nlvpair_run: empty\nlvpair_count: 2\nlvpair: a:b 1.10\n"
+write lv_runs_uncounted.log "lvpair_run: charged\nlvpair: a:b 0.40\nlvpair_run: empty\nlvpair_count: 1\nlvpair: a:b 1.10\n"
+write lv_run_twice.log "lvpair_run: charged\nlvpair_count: 1\nlvpair: a:b 0.40\nlvpair_run: charged\nlvpair_count: 1\nlvpair: a:b 1.10\n"
 
 # SWEEPS FOR pgthreshold.tcl
 # Storage 1.5 -> 2.1 -> 1.5 V in 10 mV steps, one row per step. PG follows storage when high.
