@@ -52,10 +52,11 @@ comp_study:
 # the class AB limiter of study/limiter/ in a copy of the project, on its own benches and limiter_leak, typical
 CANDIDATE := build/limiter_candidate
 CANDIDATE_BENCHES ?= limiter_step limiter_leak limiter_charged
+CANDIDATE_LIMITER ?= study/limiter/limiter.sp
 limiter_candidate:
 	rm -rf $(CANDIDATE) && mkdir -p $(CANDIDATE)
 	cp -r spice benches scripts signoff $(CANDIDATE)/
-	cp study/limiter/limiter.sp $(CANDIDATE)/spice/limiter.sp
+	cp $(CANDIDATE_LIMITER) $(CANDIDATE)/spice/limiter.sp
 	cp study/limiter/limiter_charged.sp study/limiter/limiter_step.sp $(CANDIDATE)/benches/
 	cat study/limiter/benches.toml >> $(CANDIDATE)/signoff/maple_wick.toml
 	cd $(CANDIDATE) && for bench in $(CANDIDATE_BENCHES); do \
