@@ -41,5 +41,9 @@ first microseconds. The step bench is therefore the sharper check of the loop.
   (doc/failures/limiter_loop_operating_point.md).
 - The 300 uA step passes 3.0 V (doc/failures/limiter_step_overshoot.md).
 - The output mirrors' offset puts the 1 uA regulation point near 2.70 V (doc/failures/limiter_output_offset.md).
+- study/limiter/limiter_cascode.sp cascodes the output mirrors and gates the tail from the arm node. Its level is
+  2.752 V at 1 uA, but the gate then rests at 0.04 V at 2.7 V and the 300 uA step peaks at 3.264 V
+  (doc/failures/limiter_step_rest_gate.md). With every node preset, its loop gives 33.0 deg at 300 uA with 10 uF
+  outside (doc/failures/limiter_loop_operating_point.md).
 - The arm node falls only through leakage, so after a brown-out the shunt gate can be left without a pull-down.
 - Nothing has been run at fast_hot or slow_cold except limiter_leak and tm_leak at fast_hot.
