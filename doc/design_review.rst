@@ -33,7 +33,7 @@ finding below was worked as a concrete case. A second review of the plan later a
      - The limiter is too slow for 0 dBm on a bare pad.
      - Serious
      - A 10 pF bias-free kick onto the shunt gate and compensation capacitors across the divider legs.
-     - limiter_clamp and lv_stress (limiter bench, 3 us from empty storage).
+     - limiter_clamp and lv_stress (limiter bench: 1.8 us of 0 dBm on storage charged to 2.7 V with PG high until the shunt settles, then 0.8 us from empty storage).
    * - DR-5
      - The limiter's idle budget broke the 70 C row.
      - Serious
@@ -103,7 +103,7 @@ finding below was worked as a concrete case. A second review of the plan later a
      - 0 dBm arriving with storage already at 2.2 to 2.7 V: the kick sees too little movement and storage passes 3.0 V.
      - Serious
      - Not fixed. Development runs of the limiter with a 7 V, 15 kohm source reached 3.04 V from 2.5 V and 3.18 V from 2.7 V.
-     - None in the configuration yet. On the pending list.
+     - limiter_clamp (limiter bench, charged run): 3.052 V at typical, 3.137 V at slow_cold and 2.942 V at fast_hot with the first-cut limiter. On the pending list under limiter_clamp.
    * - R2-2
      - A gate preset away from equilibrium, not the circuit, sets the PCE.
      - Serious
@@ -117,7 +117,7 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - R2-4
      - The 0 dBm run ends before the limiter loop takes over.
      - Serious
-     - Not built. The limiter bench covers 3 us.
+     - Not built. The limiter bench covers 0.8 us from empty storage.
      - None yet. The long PMU run with the rectifier's 0 dBm characteristic is on the pending list.
    * - R2-5
      - The limiter rings with a storage capacitance between a bare pad and 10 uF.
@@ -148,7 +148,7 @@ finding below was worked as a concrete case. A second review of the plan later a
      - No mechanism of the first cut holds 3.0 V when 0 dBm arrives on a bare pad at 2.7 V with PG high.
      - Serious
      - Not fixed in the product. The candidate of study/limiter/ (doc/limiter_candidate.md) is armed from pbias with an edge-boosted tail and a class AB output stage, and the kick is grounded once armed.
-     - None in the configuration yet. `make limiter_candidate` runs limiter_step and limiter_charged on the candidate: 2.932 V on the 0 dBm case at typical, 3.066 V on the 300 uA step. On the pending list under limiter_level_path.
+     - None in the configuration yet. `make limiter_candidate` runs limiter_step and limiter_charged on the candidate: 2.932 V on the 0 dBm case at typical, 3.066 V on the 300 uA step. The product bench now runs that case (limiter_clamp: 3.052 V at typical, 3.137 V at slow_cold) and the row is on the pending list. A cascoded candidate (study/limiter/limiter_cascode.sp) regulates at 2.752 V but peaks at 3.264 V on the 300 uA step (doc/failures/limiter_step_rest_gate.md).
    * - DR-22
      - The CPU plan did not fit: the limiter case from empty storage alone would take about 14 CPU-hours a corner on RF.
      - Serious
