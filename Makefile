@@ -66,8 +66,8 @@ limiter_candidate:
 		signoff sim signoff/maple_wick.toml $$bench --corner typical || exit 1; \
 	done
 
-# pce_m14 at typical with the 20 ps gear step against 10 ps and against trap; the sign-off run's post may
-# fail on the drift rule, which the rerun at the upper preset alone does not need
+# pce_m14 at typical with the benches' integration settings against finer and fixed steps, trap and KLU;
+# the sign-off run's post may fail on the drift rule, which the reruns at the upper preset do not need
 step_check:
 	-$(SIM) pce_m14 --corner typical
 	tclsh study/step/step_check.tcl

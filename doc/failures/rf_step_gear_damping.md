@@ -6,4 +6,4 @@
 
 **Fix.** The Vc study integrates with `method=trap` at the same 20 ps step, which gave 1.305 uW and 34.0 fF, within 0.2% and 1% of the 5 ps gear run. The T network alone, loaded with 2.3 kohm in parallel with 0.64 pF at -14 dBm, passes 41.05% with gear at 20 ps, 42.41% with trap at 20 ps and 42.34% with gear at 2 ps.
 
-**Still open.** The efficiency benches (pce_m14, vstor_m20, harvest) run gear at 20 ps, so their PCE is read low by the damping in the network and at the rectifier's input. The size of that error on the whole chain has not been measured.
+**On the whole chain.** The efficiency benches keep gear, because its truncation-error control holds the step near 8 ps on the chain. On pce_m14 at typical they read 0.13 points below gear and trap at a fixed 5 ps, which agree within 0.016 points, while trap at 20 ps reads 0.18 to 0.20 points high and gear at a fixed 20 ps 2.0 points low (doc/step_check.md, `make step_check`).
