@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout generated clean
 
 test: tests signoff
 
@@ -71,6 +71,11 @@ limiter_candidate:
 step_check:
 	-$(SIM) pce_m14 --corner typical
 	tclsh study/step/step_check.tcl
+
+# the rectifier's current against forced storage at 0 and -10 dBm, every corner (results in
+# doc/rectifier_rout.md)
+rect_rout:
+	tclsh study/rout/rout.tcl run
 
 # the rectifier from every node at 0 V at -20 dBm, slow_cold (results in doc/cold_start.md)
 cold_start:

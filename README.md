@@ -89,10 +89,13 @@ in doc/comp_study.md):
     make comp_study
 
 Run the class AB limiter candidate of study/limiter/ in a copy of the project on its own benches
-(doc/limiter_candidate.md), and the 20 ps step of pce_m14 against 10 ps and trap (doc/step_check.md):
+(doc/limiter_candidate.md), the benches' integration settings on pce_m14 against finer and fixed steps and
+trap (doc/step_check.md, about 2.5 CPU-hours), and the rectifier's current against forced storage at 0 and
+-10 dBm (doc/rectifier_rout.md, about 1.5 CPU-hours):
 
     make limiter_candidate
     make step_check
+    make rect_rout
 
 Run the tests (the Tcl measurement tests, then `signoff run` on every configuration in signoff/):
 
