@@ -17,8 +17,9 @@ maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for battery
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, in the `.ci/run` of
-revision a5e7d9d from a fresh clone (`signoff run signoff/maple_wick.toml`, all three corners). Rows that are not
-met stand in signoff/pending with their reasons.
+revision a5e7d9d from a fresh clone (`signoff run signoff/maple_wick.toml`, all three corners), except the
+limiter_clamp and lv_stress rows, which come from `signoff sim` of the limiter bench of revision c75e7e0 at each
+corner. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -29,8 +30,8 @@ met stand in signoff/pending with their reasons.
 | harvest_typical | PG/storage at the end | at least 0.9 | 0.9999 (storage 1.675 V, 7.03% on VOUT) | | | harvest |
 | harvest | PG/storage at the end | at least 0.9 | 0.9999 | 0 (storage 1.655 V, below the threshold) | 0 (PG high from the preset, storage falls to 1.538 V) | harvest |
 | (printed) | power at RFIN / network loss, harvest | | 16.9 / 22.3 uW | 6.5 / 32.0 uW | 20.5 / 15.8 uW | harvest |
-| limiter_clamp | highest storage, 0 dBm, first 3 us | at most 3.0 V | 0.949 V | 1.033 V | 1.518 V | limiter |
-| lv_stress | largest sg13_lv terminal pair | at most 1.5 V | 0.870 V | 0.964 V | 0.807 V | limiter |
+| limiter_clamp | highest storage, 0 dBm on 2.7 V with PG high, then from empty storage | at most 3.0 V | 3.052 V | 3.137 V | 2.942 V | limiter |
+| lv_stress | largest sg13_lv terminal pair, same runs | at most 1.5 V | 1.075 V | 1.161 V | 0.973 V | limiter |
 | quiescent | current at 2.5 V, 27 C | at most 300 nA | 131 nA | | | quiescent |
 | limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak |
 | limiter_pm | worst phase margin | at least 45 deg | 41.6 deg (1 uA, 10 uF) | 39.5 deg (1 uA, 10 uF) | 44.9 deg (300 uA, 10 uF) | limiter_loop |
