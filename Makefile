@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start crossings generated clean
 
 test: tests signoff
 
@@ -74,6 +74,17 @@ step_check:
 # the rectifier from every node at 0 V at -20 dBm, slow_cold (results in doc/cold_start.md)
 cold_start:
 	tclsh study/coldstart/cold_start.tcl slow_cold
+
+# the shortest bench of every power-management block and the rectifier's leakage at the crossings of
+# study/crossings/ (results in doc/crossings.md); pgood runs without its mismatch samples
+CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs_cold,fast_wcs_hot
+CROSSING_BENCHES := pgood startup tm_release pg_hold iref_edge divider_step quiescent limiter_leak tm_leak \
+	limiter_loop leakage
+crossings:
+	mkdir -p build
+	nice -n 5 signoff sim study/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
 
 # bench includes and test inputs written by scripts
 generated:
