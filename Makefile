@@ -76,15 +76,19 @@ cold_start:
 	tclsh study/coldstart/cold_start.tcl slow_cold
 
 # the shortest bench of every power-management block and the rectifier's leakage at the crossings of
-# study/crossings/ (results in doc/crossings.md); pgood runs without its mismatch samples
+# study/crossings/ (results in doc/crossings.md); pgood runs without its mismatch samples, and the
+# follow-up benches hold storage longer and start the loop bench's circuit in a transient
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs_cold,fast_wcs_hot
 CROSSING_BENCHES := pgood startup tm_release pg_hold iref_edge divider_step quiescent limiter_leak tm_leak \
 	limiter_loop leakage
+CROSSING_FOLLOW_UP := limiter_leak_hold quiescent_hold limiter_settle
 crossings:
 	mkdir -p build
 	nice -n 5 signoff sim study/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-		--samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1; \
-		status=$$?; cat build/crossings.log; exit $$status
+		--samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1; first=$$?; \
+	nice -n 5 signoff sim study/crossings/crossings.toml $(CROSSING_FOLLOW_UP) --corner $(CROSSINGS) \
+		-j 2 --out build/crossings_follow_up > build/crossings_follow_up.log 2>&1; second=$$?; \
+	cat build/crossings.log build/crossings_follow_up.log; [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
 # bench includes and test inputs written by scripts
 generated:
