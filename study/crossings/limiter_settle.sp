@@ -1,7 +1,8 @@
 limiter_settle: the limiter_loop circuit closed, with its storage source ramped from zero
 
 * The loop bench's operating point finds storage near 0.5 V at some crossings. This transient starts the
-* same circuit as it starts in use, so its end shows whether a regulating state exists there.
+* same circuit as it starts in use, with PG low until storage has reached the level clamp, so its end shows
+* whether a regulating state exists there.
 .param vreg=2.75
 .param rsrc={1/(1u+ishunt/4.5)}
 
@@ -16,7 +17,7 @@ Xiref vstor tmi tmb pbias nbias ready 0 iref
 Xvref vstor pbias tmi vref 0 vref
 Xdiv vstor tmb pg tap_pg tap_lim 0 divider
 Xlim vstor pbias tmi tmb pg tap_lim vref 0 limiter
-Vpg pg 0 {vreg}
+Vpg pg 0 pwl(0 0 1m 0 1.001m {vreg})
 Vtmb tmb 0 {vreg}
 Vtmi tmi 0 0
 
@@ -26,10 +27,12 @@ Vtmi tmi 0 0
 
 .control
 run
+meas tran vstor_clamp avg v(vstor) from=0.9m to=1m
 meas tran vstor_end avg v(vstor) from=2.9m to=3m
 meas tran vref_end avg v(vref) from=2.9m to=3m
 meas tran gate_end avg v(xlim.gate) from=2.9m to=3m
 meas tran nbias_end avg v(nbias) from=2.9m to=3m
+echo "clamp_vstor_v = $&vstor_clamp"
 echo "settle_vstor_v = $&vstor_end"
 echo "settle_vref_v = $&vref_end"
 echo "settle_gate_v = $&gate_end"
