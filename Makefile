@@ -76,19 +76,26 @@ cold_start:
 	tclsh study/coldstart/cold_start.tcl slow_cold
 
 # the shortest bench of every power-management block and the rectifier's leakage at the crossings of
-# study/crossings/ (results in doc/crossings.md); pgood runs without its mismatch samples, and the
-# follow-up benches hold storage longer and start the loop bench's circuit in a transient
+# study/crossings/ (results in doc/crossings.md), pgood without its mismatch samples; then longer storage
+# holds, the limiter loop circuit started in a transient, also at the sign-off corners, and pg_hold below
+# 1.72 V where 1.72 V misses
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs_cold,fast_wcs_hot
+CROSSING_SIM := nice -n 5 signoff sim study/crossings/crossings.toml
 CROSSING_BENCHES := pgood startup tm_release pg_hold iref_edge divider_step quiescent limiter_leak tm_leak \
 	limiter_loop leakage
-CROSSING_FOLLOW_UP := limiter_leak_hold quiescent_hold limiter_settle
 crossings:
 	mkdir -p build
-	nice -n 5 signoff sim study/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-		--samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1; first=$$?; \
-	nice -n 5 signoff sim study/crossings/crossings.toml $(CROSSING_FOLLOW_UP) --corner $(CROSSINGS) \
-		-j 2 --out build/crossings_follow_up > build/crossings_follow_up.log 2>&1; second=$$?; \
-	cat build/crossings.log build/crossings_follow_up.log; [ $$first -eq 0 ] && [ $$second -eq 0 ]
+	status=0; \
+	$(CROSSING_SIM) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out build/crossings > build/crossings.log 2>&1 || status=1; \
+	$(CROSSING_SIM) limiter_leak_hold quiescent_hold --corner $(CROSSINGS) -j 2 \
+		--out build/crossings_hold > build/crossings_hold.log 2>&1 || status=1; \
+	$(CROSSING_SIM) limiter_settle --corner $(CROSSINGS),typical,slow_cold,fast_hot -j 2 \
+		--out build/crossings_settle > build/crossings_settle.log 2>&1 || status=1; \
+	$(CROSSING_SIM) pg_hold --corner fast_wcs_hot --at vhold=1.69,1.70,1.71 -j 2 \
+		--out build/crossings_pg_hold > build/crossings_pg_hold.log 2>&1 || status=1; \
+	cat build/crossings.log build/crossings_hold.log build/crossings_settle.log build/crossings_pg_hold.log; \
+	exit $$status
 
 # bench includes and test inputs written by scripts
 generated:

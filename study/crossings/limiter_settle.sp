@@ -11,28 +11,43 @@ Isrc 0 vstor pwl(0 0 100u {ishunt+vreg/rsrc+vreg/48meg+50n})
 Rsrc vstor 0 {rsrc}
 Cpad vstor 0 0.5p
 Cext vstor 0 {cext+1f}
+Creservoir vstor 0 {creservoir+1f} ; pgood's storage reservoir, which the loop bench leaves out
 
 * CHIP
+* Test mode comes from the testmode block, so tmb follows storage as in use. The loop bench forces it at
+* the regulated level, which at low storage would overdrive the shunt's series switch.
+Xtest tm vstor vout tmi tmb 0 testmode
 Xiref vstor tmi tmb pbias nbias ready 0 iref
 Xvref vstor pbias tmi vref 0 vref
 Xdiv vstor tmb pg tap_pg tap_lim 0 divider
-Xlim vstor pbias tmi tmb pg tap_lim vref 0 limiter
+Vmeter vstor vstor_lim 0
+Xlim vstor_lim pbias tmi tmb pg tap_lim vref 0 limiter
 Vpg pg 0 pwl(0 0 1m 0 1.001m {vreg})
-Vtmb tmb 0 {vreg}
-Vtmi tmi 0 0
+Coutpad vout 0 0.5p
+Rload vout 0 1meg
+Vtm tmsrc 0 0
+Rtm tmsrc tm 1k
+Ctmpad tm 0 0.5p
 
 .include $ROOT/benches/include/pmu_solver.inc
 .tran 1u 3m 0 2u
-.save v(vstor) v(vref) v(xlim.gate) v(nbias)
+.save v(vstor) v(vref) v(xlim.gate) v(nbias) v(tmb) i(vmeter)
 
 .control
 run
 meas tran vstor_clamp avg v(vstor) from=0.9m to=1m
+meas tran ilim_clamp avg i(vmeter) from=0.9m to=1m
+meas tran gate_clamp avg v(xlim.gate) from=0.9m to=1m
+meas tran tmb_clamp avg v(tmb) from=0.9m to=1m
 meas tran vstor_end avg v(vstor) from=2.9m to=3m
 meas tran vref_end avg v(vref) from=2.9m to=3m
 meas tran gate_end avg v(xlim.gate) from=2.9m to=3m
 meas tran nbias_end avg v(nbias) from=2.9m to=3m
+let clamp_ilim_ua = ilim_clamp*1e6
 echo "clamp_vstor_v = $&vstor_clamp"
+echo "clamp_ilim_ua = $&clamp_ilim_ua"
+echo "clamp_gate_v = $&gate_clamp"
+echo "clamp_tmb_v = $&tmb_clamp"
 echo "settle_vstor_v = $&vstor_end"
 echo "settle_vref_v = $&vref_end"
 echo "settle_gate_v = $&gate_end"
