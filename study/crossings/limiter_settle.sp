@@ -1,9 +1,10 @@
 limiter_settle: the limiter_loop circuit closed, with its storage source ramped from zero
 
 * The loop bench's operating point finds storage near 0.5 V at some crossings. This transient starts the
-* same circuit as it starts in use, with PG low until storage has reached the level clamp, so its end shows
-* whether a regulating state exists there.
-.param vreg=2.75
+* same circuit as it starts in use, with PG low for tpg, where the level clamp should hold storage, and high
+* for 2 ms after, so its end shows whether a regulating state exists there. VOUT is unloaded, as in the
+* loop bench's Norton source.
+.param vreg=2.75 tpg=1m
 .param rsrc={1/(1u+ishunt/4.5)}
 
 * STORAGE
@@ -22,27 +23,30 @@ Xvref vstor pbias tmi vref 0 vref
 Xdiv vstor tmb pg tap_pg tap_lim 0 divider
 Vmeter vstor vstor_lim 0
 Xlim vstor_lim pbias tmi tmb pg tap_lim vref 0 limiter
-Vpg pg 0 pwl(0 0 1m 0 1.001m {vreg})
+Vpg pg 0 pwl(0 0 {tpg} 0 {tpg+1u} {vreg})
 Coutpad vout 0 0.5p
-Rload vout 0 1meg
 Vtm tmsrc 0 0
 Rtm tmsrc tm 1k
 Ctmpad tm 0 0.5p
 
 .include $ROOT/benches/include/pmu_solver.inc
-.tran 1u 3m 0 2u
+.tran 1u {tpg+2m} 0 2u
 .save v(vstor) v(vref) v(xlim.gate) v(nbias) v(tmb) i(vmeter)
 
 .control
 run
-meas tran vstor_clamp avg v(vstor) from=0.9m to=1m
-meas tran ilim_clamp avg i(vmeter) from=0.9m to=1m
-meas tran gate_clamp avg v(xlim.gate) from=0.9m to=1m
-meas tran tmb_clamp avg v(tmb) from=0.9m to=1m
-meas tran vstor_end avg v(vstor) from=2.9m to=3m
-meas tran vref_end avg v(vref) from=2.9m to=3m
-meas tran gate_end avg v(xlim.gate) from=2.9m to=3m
-meas tran nbias_end avg v(nbias) from=2.9m to=3m
+let tend = time[length(time)-1]
+let t1 = tend-2m
+let t0 = t1-0.1m
+let t2 = tend-0.1m
+meas tran vstor_clamp avg v(vstor) from=$&t0 to=$&t1
+meas tran ilim_clamp avg i(vmeter) from=$&t0 to=$&t1
+meas tran gate_clamp avg v(xlim.gate) from=$&t0 to=$&t1
+meas tran tmb_clamp avg v(tmb) from=$&t0 to=$&t1
+meas tran vstor_end avg v(vstor) from=$&t2 to=$&tend
+meas tran vref_end avg v(vref) from=$&t2 to=$&tend
+meas tran gate_end avg v(xlim.gate) from=$&t2 to=$&tend
+meas tran nbias_end avg v(nbias) from=$&t2 to=$&tend
 let clamp_ilim_ua = ilim_clamp*1e6
 echo "clamp_vstor_v = $&vstor_clamp"
 echo "clamp_ilim_ua = $&clamp_ilim_ua"
