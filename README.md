@@ -94,6 +94,12 @@ Run the class AB limiter candidate of study/limiter/ in a copy of the project on
     make limiter_candidate
     make step_check
 
+Run the shortest bench of every power-management block and the rectifier's leakage at five crossings of
+process, passives, temperature and storage level, and the follow-up runs of the cases that miss there
+(about 15 minutes on two cores; results in doc/crossings.md):
+
+    make crossings
+
 Run the tests (the Tcl measurement tests, then `signoff run` on every configuration in signoff/):
 
     make test
@@ -137,6 +143,6 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNO
 | benches/ | ngspice decks, one per bench of the configuration; benches/include holds the T network and generated presets |
 | scripts/ | Tcl measurements run after a deck (PCE with the drift rule, S11, lv stress, PG thresholds, phase margin) |
 | tests/ | tests of the measurements; tests/cases holds their inputs |
-| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation, study/limiter/: the class AB limiter candidate, study/step/: the step check) |
+| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation, study/limiter/: the class AB limiter candidate, study/step/: the step check), and study/crossings/ holds a configuration for the crossings of the specification's ranges, run by make |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review table and one note per design failure |
