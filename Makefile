@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout crossings generated clean
 
 test: tests signoff
 
@@ -80,6 +80,28 @@ rect_rout:
 # the rectifier from every node at 0 V at -20 dBm, slow_cold (results in doc/cold_start.md)
 cold_start:
 	tclsh study/coldstart/cold_start.tcl slow_cold
+
+# the shortest bench of every power-management block and the rectifier's leakage at the crossings of
+# study/crossings/ (results in doc/crossings.md), pgood without its mismatch samples; then longer storage
+# holds, the limiter loop circuit started in a transient, also at the sign-off corners, and pg_hold below
+# 1.72 V where 1.72 V misses
+CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs_cold,fast_wcs_hot
+CROSSING_SIM := nice -n 5 signoff sim study/crossings/crossings.toml
+CROSSING_BENCHES := pgood startup tm_release pg_hold iref_edge divider_step quiescent limiter_leak tm_leak \
+	limiter_loop leakage
+crossings:
+	mkdir -p build
+	status=0; \
+	$(CROSSING_SIM) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out build/crossings > build/crossings.log 2>&1 || status=1; \
+	$(CROSSING_SIM) limiter_leak_hold quiescent_hold --corner $(CROSSINGS) -j 2 \
+		--out build/crossings_hold > build/crossings_hold.log 2>&1 || status=1; \
+	$(CROSSING_SIM) limiter_settle --corner $(CROSSINGS),typical,slow_cold,fast_hot -j 2 \
+		--out build/crossings_settle > build/crossings_settle.log 2>&1 || status=1; \
+	$(CROSSING_SIM) pg_hold --corner fast_wcs_hot --at vhold=1.69,1.70,1.71 -j 2 \
+		--out build/crossings_pg_hold > build/crossings_pg_hold.log 2>&1 || status=1; \
+	cat build/crossings.log build/crossings_hold.log build/crossings_settle.log build/crossings_pg_hold.log; \
+	exit $$status
 
 # bench includes and test inputs written by scripts
 generated:
