@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start limiter_long_run generated clean
 
 test: tests signoff
 
@@ -75,6 +75,11 @@ step_check:
 # the rectifier from every node at 0 V at -20 dBm, slow_cold (results in doc/cold_start.md)
 cold_start:
 	tclsh study/coldstart/cold_start.tcl slow_cold
+
+# the limiter's 0 dBm start from empty storage at typical: the rectifier's 0 dBm current with storage forced at
+# eight levels, then the PMU fed by that characteristic until PG is high (results in doc/limiter_long_run.md)
+limiter_long_run:
+	tclsh study/limlong/limlong.tcl run typical
 
 # bench includes and test inputs written by scripts
 generated:
