@@ -272,7 +272,7 @@ if {"pmu" in $steps && $mode eq "run"} {
 # TABLE
 # Every window of every level, so that the settling can be read, then the PMU run's figures.
 foreach corner $chosen {
-    puts "characteristic, $corner, schematic (mean current into storage per [expr {$window * 1e6}] us window, uA)"
+    puts "characteristic, $corner, schematic (mean current into storage per [format %.2g [expr {$window * 1e6}]] us window, uA)"
     foreach level $levels {
         set currents [level_windows $corner $level]
         set shown {}
