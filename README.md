@@ -94,6 +94,12 @@ Run the class AB limiter candidate of study/limiter/ in a copy of the project on
     make limiter_candidate
     make step_check
 
+Run the limiter's 0 dBm start from empty storage at typical: the rectifier's 0 dBm current with storage forced
+at eight levels, then the PMU from empty storage fed by that characteristic for 2.5 ms (about 14 CPU-minutes,
+7 on two cores; results in doc/limiter_long_run.md):
+
+    make limiter_long_run
+
 Run the tests (the Tcl measurement tests, then `signoff run` on every configuration in signoff/):
 
     make test
@@ -137,6 +143,6 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNO
 | benches/ | ngspice decks, one per bench of the configuration; benches/include holds the T network and generated presets |
 | scripts/ | Tcl measurements run after a deck (PCE with the drift rule, S11, lv stress, PG thresholds, phase margin) |
 | tests/ | tests of the measurements; tests/cases holds their inputs |
-| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation, study/limiter/: the class AB limiter candidate, study/step/: the step check) |
+| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation, study/limiter/: the class AB limiter candidate, study/step/: the step check, study/limlong/: the limiter's long run) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review table and one note per design failure |

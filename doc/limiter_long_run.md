@@ -98,6 +98,34 @@ line says that it is a deliberate break. Same corner, driver and commit as above
   loop settles at 2.744 V within about 150 us of PG. The kick is therefore what holds storage at 0.65 V for
   250 us and what slows the loop to milliseconds, while the peak is set by the level clamp either way.
 
+## Other corners
+
+The same driver at commit 33eb75b, whose decks are those of 478c95c, gives the figures below (schematic).
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| rectifier current at 0, 1.5 and 3.0 V (last window) | 56.36, 50.76, 45.07 uA | 49.75, 45.55, 40.52 uA | 56.31, 47.44, 42.78 uA |
+| largest change between the last two windows | 0.5% (3.0 V) | 0.8% (3.0 V) | 2.2% (2.5 and 2.75 V), rising |
+| storage during the kick hold (5 us) | 0.648 V | 0.730 V | none, 1.622 V and rising |
+| iref core starts | 16.5 us, 0.651 V | 17.2 us, 0.733 V | 1.5 us, 1.331 V |
+| ready rises | 260.8 us | 281.1 us | 29.2 us |
+| PG rises | 363.1 us, 3.227 V | 474.2 us, 3.712 V | 79.3 us, 2.568 V |
+| highest storage | 3.369 V | 3.873 V | 2.697 V |
+| storage at 2.5 ms | 2.865 V | 3.303 V | 2.697 V |
+| shunt current, last two windows | 42.31, 42.32 uA | 35.12, 35.15 uA | 40.63, 40.63 uA |
+| largest sg13_lv pair (vref) | 0.624 V | 0.694 V | 0.789 V |
+
+At slow_cold the level clamp holds storage at 3.873 V, 0.5 V higher than at typical, and the hold near the
+kick's 0.73 V lasts about as long as at typical. PG rises at 3.71 V there, and storage is still 0.55 V above
+the level at the end of the run.
+
+At fast_hot the gate pull-down drains the kick's charge at once, so there is no hold. The level clamp holds
+storage near 2.65 V before PG, below 3.0 V. PG's own edge pulls storage to 2.568 V as PG rises, and the loop regulates at 2.697 V from about 100 us, with the
+shunt flat at 40.63 uA to the end. The fast_hot table has not settled, though: from 1.5 V up every level's
+current still rises by 1 to 2.2% per window. The gates' compensation moving away from the 0.25 V preset is
+the likely cause, which was not checked because the gates were not saved. Its upper entries are therefore low by at least a few percent, and the fast_hot figures are
+the least trustworthy of the three.
+
 ## What the run does not cover
 
 - The characteristic is a DC table, so the rectifier's own dynamics are missing: the chain's stage
@@ -106,4 +134,6 @@ line says that it is a deliberate break. Same corner, driver and commit as above
 - The table ends at 3.0 V and holds 45.07 uA above it, which overstates the current there by about 1 uA at
   3.37 V and lets the swapped run climb without bound.
 - lv_stress covers only vref's sg13_lv devices. The rectifier's pairs at 3.37 V of storage are not in this run.
-- slow_cold and fast_hot have not been run for this note, and no run reaches settled regulation at typical.
+- The fast_hot levels need a preset nearer their own compensation, or longer runs, before the table is used.
+- No run as drawn reaches settled regulation within 2.5 ms at typical and slow_cold, so the regulated level
+  and the loop's final shunt current are not shown there.

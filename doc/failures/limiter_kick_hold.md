@@ -12,5 +12,4 @@ towards the level at only 0.12 to 0.34 V/ms.
 
 **Fix.** None yet. A gate pull-down that does not depend on storage being high would end the hold, and the
 kick grounded once armed (study/limiter/, limiter_kick_slew in signoff/pending) would remove the slow loop.
-Storage held at 0.65 V is below where the reference starts at slow_cold (1.18 V on the 10 us ramp), so the hold
-may last much longer there, which has not been run.
+At slow_cold the hold sits at 0.73 V and ends at about the same time as at typical (ready at 281 us).

@@ -2,7 +2,7 @@
 
 **What failed.** In the limiter long run (doc/limiter_long_run.md, typical, schematic, study/limlong/limlong.tcl
 at commit 478c95c) storage reaches 3.369 V from empty storage at 0 dBm and stays there until PG rises at
-363 us. limiter_clamp needs at most 3.0 V through the whole start.
+363 us. The same run at slow_cold reaches 3.873 V. limiter_clamp needs at most 3.0 V through the whole start.
 
 **Cause.** While PG is low the limiter's only level path is the four-step sg13_hv PMOS stack from storage onto
 the shunt gate. The stack's level was set at small current. At 0 dBm the rectifier gives about 45 uA near
