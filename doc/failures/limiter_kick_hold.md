@@ -12,4 +12,5 @@ towards the level at only 0.12 to 0.34 V/ms.
 
 **Fix.** None yet. A gate pull-down that does not depend on storage being high would end the hold, and the
 kick grounded once armed (study/limiter/, limiter_kick_slew in signoff/pending) would remove the slow loop.
-At slow_cold the hold sits at 0.73 V and ends at about the same time as at typical (ready at 281 us).
+At slow_cold the hold sits at 0.73 V and ends at about the same time as at typical (ready at 281 us). At
+fast_hot there is no hold, and ready rises at 29 us.
