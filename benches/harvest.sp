@@ -2,7 +2,7 @@ harvest: whole chip at -14 dBm into 1 Mohm on VOUT, storage charged through the 
 
 .param pav_dbm=-14 freq=2.4g
 .param vs_pk={sqrt(8*50*1e-3*pwr(10,pav_dbm/10))}
-.param vstor0=1.77 vc0=0.30 va0=0.29
+.param vstor0=1.70 vc0=0.30 va0=0.29
 
 * SOURCE AND MATCH
 Vsrc src 0 sin(0 {vs_pk} {freq})
@@ -25,19 +25,28 @@ Rtm tmsrc tm 1k
 Ctmpad tm 0 0.5p
 
 * PRESET
-* Storage starts at 1.77 V, below the rising threshold at typical (1.79 V on the pgood bench, about 1.775 V at
-* DC) and slow_cold (1.80 V) but above it at fast_hot (1.75 V), with the PMU at its operating point for that
-* level, as it is after milliseconds of charging. PG starts low.
+* Storage starts 5 mV below this corner's own rising threshold, with the PMU at its operating point for that
+* level, as it is after milliseconds of charging: ready is high, the PG release delay has passed and PG is
+* low. A 20 ps run at 1.70 V gives vref and the tap_pg ratio, and the threshold is taken as vref over that
+* ratio, because the rising thresholds of the corners span 1.75 to 1.80 V. The estimate leaves out the
+* comparator's delay and lies 10 to 20 mV below the pgood bench's rising threshold.
 .include $ROOT/benches/include/chip_preset.inc
 .ic v(vstor)={vstor0} v(pg)=0
 
 * With the 50 pF reservoir on storage, the rectifier's spare current of about 0.2 uA near 1.78 V at typical
-* brings storage through the threshold after about 5 us, so the run lasts 8 us.
+* brings storage through the threshold after a few us, so the run lasts 8 us.
 .tran 20p 8u 0 20p
-.save v(vstor) v(pg) v(vout) v(src) v(ant) v(rfin) i(vrfin)
+.save v(vstor) v(pg) v(vout) v(src) v(ant) v(rfin) i(vrfin) v(xdut.xpmu.vref) v(xdut.xpmu.tap_pg)
 
 .control
+tran 20p 20p 0 20p
+let threshold = v(vstor)[0]*v(xdut.xpmu.vref)[0]/v(xdut.xpmu.tap_pg)[0]
+let start = threshold - 0.005
+echo "threshold_estimate_v = $&threshold"
+alterparam vstor0=$&start
+reset
 run
+meas tran vstor_start find v(vstor) at=0
 meas tran vstor_end avg v(vstor) from=7.9u to=8u
 meas tran pg_end avg v(pg) from=7.9u to=8u
 * PG must start low and rise within the run: PG at 1 us and the time PG spends above half of storage
@@ -63,8 +72,14 @@ let pg_ratio = pg_end/vstor_end
 echo "pce_pct = $&pce_pct"
 echo "prfin_uw = $&prfin_uw"
 echo "network_loss_uw = $&network_loss_uw"
+echo "vstor_start_v = $&vstor_start"
 echo "vstor_end_v = $&vstor_end"
-echo "pg_ratio = $&pg_ratio"
+* a run whose PG was already high at 1 us proves nothing, so it prints no figure
+if pg_1us < 0.5
+  echo "pg_ratio = $&pg_ratio"
+else
+  echo "harvest: PG already high at 1 us, no figure"
+end
 echo "pg_1us_v = $&pg_1us"
 echo "pg_high_us = $&pg_high_us"
 .endc
