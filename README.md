@@ -54,8 +54,11 @@ corner. Rows that are not met stand in signoff/pending with their reasons.
 Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The efficiency benches
 give no PCE, because the lower preset of every corner still drifts more than 1 mV/us at the end of the 5 us run.
 The printed power at RFIN and network loss are read over the last window, and doc/step_check.md shows that the
-split between the two moves by about 10% with the step while PCE does not. At typical the harvest run starts at
-1.77 V with PG low, PG stays low at 1 us and is high for the last 4.5 us. The model is not built, so model_pce has
+split between the two moves by about 10% with the step while PCE does not. The harvest rows above come from the
+earlier bench, which started every corner at 1.77 V. The bench now starts 5 mV below each corner's own rising
+threshold, estimated from vref and the tap_pg ratio at the preset. At typical it started at 1.767 V and ended
+at 0.9999 with PG high for the last 2.2 us and storage at 1.663 V (the harvest deck of revision 21c645a, run with the
+typical header outside signoff). The model is not built, so model_pce has
 no figure. The quiescent figure is the whole chip's current from storage at 2.5 V with no RF and VOUT unloaded,
 the rectifier's reverse current included. All twelve limiter_loop runs now reach their end.
 
