@@ -77,6 +77,18 @@ proc lvpairs::probe {node} {
     return [expr {$node eq "0" ? "0" : "v($node)"}]
 }
 
+# the two control lines that measure one pair over a run
+proc lvpairs::measure {first second} {
+    if {$first eq "0"} {
+        set expression "abs([lvpairs::probe $second])"
+    } elseif {$second eq "0"} {
+        set expression "abs([lvpairs::probe $first])"
+    } else {
+        set expression "abs([lvpairs::probe $first]-[lvpairs::probe $second])"
+    }
+    return [list "let lvs = vecmax($expression)" "echo \"lvpair: $first:$second \$&lvs\""]
+}
+
 if {[info script] eq $argv0} {
     set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -101,16 +113,7 @@ if {[info script] eq $argv0} {
     }
     lappend lines .control "echo \"lvpair_count: [llength $all]\""
     foreach pair $all {
-        lassign $pair first second
-        if {$first eq "0"} {
-            set expression "abs([lvpairs::probe $second])"
-        } elseif {$second eq "0"} {
-            set expression "abs([lvpairs::probe $first])"
-        } else {
-            set expression "abs([lvpairs::probe $first]-[lvpairs::probe $second])"
-        }
-        lappend lines "let lvs = vecmax($expression)"
-        lappend lines "echo \"lvpair: $first:$second \$&lvs\""
+        lappend lines {*}[lvpairs::measure {*}$pair]
     }
     lappend lines .endc
 

@@ -218,15 +218,7 @@ echo "pmu: vref_end $&vref_end"
 }]
     append text "echo \"lvpair_count: [llength $lines]\"\n"
     foreach pair $lines {
-        lassign $pair first second
-        if {$first eq "0"} {
-            set expression "abs([lvpairs::probe $second])"
-        } elseif {$second eq "0"} {
-            set expression "abs([lvpairs::probe $first])"
-        } else {
-            set expression "abs([lvpairs::probe $first]-[lvpairs::probe $second])"
-        }
-        append text "let lvs = vecmax($expression)\necho \"lvpair: $first:$second \$&lvs\"\n"
+        append text [join [lvpairs::measure {*}$pair] \n]\n
     }
     set saved {}
     foreach pair $lines {
