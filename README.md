@@ -18,8 +18,8 @@ maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for battery
 
 Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, in the `.ci/run` of
 revision a5e7d9d from a fresh clone (`signoff run signoff/maple_wick.toml`, all three corners), except the
-limiter_clamp and lv_stress rows, which come from `signoff sim` of the limiter bench of revision c75e7e0 at each
-corner. Rows that are not met stand in signoff/pending with their reasons.
+harvest, limiter_clamp and lv_stress rows, which come from the `.ci/run` of revision 6f558e9 on their present
+benches. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -27,9 +27,9 @@ corner. Rows that are not met stand in signoff/pending with their reasons.
 | (printed) | power at RFIN / network loss, -14 dBm | | 13.3 / 26.2 uW, 16.6 / 22.6 uW | 6.2 / 32.1 uW, 8.6 / 30.1 uW | 20.8 / 15.2 uW, 21.2 / 14.6 uW | pce_m14 |
 | vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.31 / 0.43 V | 0.13 / 0.18 V | 0.55 / 0.58 V | vstor_m20 |
 | rect_leakage | reverse current, 2.5 V, 70 C, every node settled | at most 30 nA | 1.29 nA | 0.126 nA | 9.09 nA | leakage |
-| harvest_typical | PG/storage at the end | at least 0.9 | 0.9999 (storage 1.675 V, 7.03% on VOUT) | | | harvest |
-| harvest | PG/storage at the end | at least 0.9 | 0.9999 | 0 (storage 1.655 V, below the threshold) | 0 (PG high from the preset, storage falls to 1.538 V) | harvest |
-| (printed) | power at RFIN / network loss, harvest | | 16.9 / 22.3 uW | 6.5 / 32.0 uW | 20.5 / 15.8 uW | harvest |
+| harvest_typical | PG/storage at the end | at least 0.9 | 0.9999 (from 1.767 V, storage 1.663 V, 6.92% on VOUT) | | | harvest |
+| harvest | PG/storage at the end | at least 0.9 | 0.9999 | 0 (from 1.777 V, storage falls to 1.661 V) | 0 (from 1.737 V, storage falls to 1.577 V) | harvest |
+| (printed) | power at RFIN / network loss, harvest | | 16.8 / 22.4 uW | 6.5 / 32.0 uW | 20.5 / 15.7 uW | harvest |
 | limiter_clamp | highest storage, 0 dBm on 2.7 V with PG high, then from empty storage | at most 3.0 V | 3.052 V | 3.137 V | 2.942 V | limiter |
 | lv_stress | largest sg13_lv terminal pair, same runs | at most 1.5 V | 1.075 V | 1.161 V | 0.973 V | limiter |
 | quiescent | current at 2.5 V, 27 C | at most 300 nA | 131 nA | | | quiescent |
@@ -54,11 +54,9 @@ corner. Rows that are not met stand in signoff/pending with their reasons.
 Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The efficiency benches
 give no PCE, because the lower preset of every corner still drifts more than 1 mV/us at the end of the 5 us run.
 The printed power at RFIN and network loss are read over the last window, and doc/step_check.md shows that the
-split between the two moves by about 10% with the step while PCE does not. The harvest rows above come from the
-earlier bench, which started every corner at 1.77 V. The bench now starts 5 mV below each corner's own rising
-threshold, estimated from vref and the tap_pg ratio at the preset. At typical it started at 1.767 V and ended
-at 0.9999 with PG high for the last 2.2 us and storage at 1.663 V (the harvest deck of revision 21c645a, run with the
-typical header outside signoff). The model is not built, so model_pce has
+split between the two moves by about 10% with the step while PCE does not. The harvest bench starts 5 mV below each corner's own
+rising threshold, estimated from vref and the tap_pg ratio at the preset (1.767, 1.777 and 1.737 V at typical,
+slow_cold and fast_hot). At typical PG is high for the last 2.2 us of the 8 us run. The model is not built, so model_pce has
 no figure. The quiescent figure is the whole chip's current from storage at 2.5 V with no RF and VOUT unloaded,
 the rectifier's reverse current included. All twelve limiter_loop runs now reach their end.
 
@@ -117,24 +115,24 @@ Run the tests (the Tcl measurement tests, then `signoff run` on every configurat
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. The whole `.ci/run` of revision a5e7d9d, from a fresh
-clone with an empty HOME, took 6345 s (106 minutes) on 8 cores, ended SIGNOFF OPEN and used 503 CPU-minutes
-(user and system time of the whole run). One single-threaded cold-start run shared the machine for about 30
-minutes of it. CI aims at 30 minutes on 8 cores and 200 CPU-minutes, so a 2-core machine would need over four
-hours and the RF benches must shrink. The time of each bench below is the wall clock of its runs in that CI,
+`.ci/run` installs what is missing and calls `make test`. The whole `.ci/run` of revision 6f558e9, from a fresh
+clone with an empty HOME, took 5741 s (96 minutes) on 8 cores, ended SIGNOFF OPEN and used 484 CPU-minutes
+(user and system time of the whole run). CI aims at 30 minutes on 8 cores and 200 CPU-minutes, so a 2-core
+machine would need about four hours and the RF benches must shrink. doc/step_check.md shows that the
+integration settings cannot give that time back without losing accuracy. The time of each bench below is the wall clock of its runs in that CI,
 summed, so the RF runs count the time they waited for a core.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| harvest | 3 | 197 | 66 |
-| pce_m14 | 3 | 129 | 45 |
-| vstor_m20 | 3 | 121 | 41 |
-| limiter | 3 | 76 | 26 |
-| pgood | 63 | 13 | under 1 |
-| startup | 6 | 3 | 1 |
-| limiter_loop | 12 | 3 | 1 |
-| tm_release, divider_step, pg_load | 3 each | 1 each | under 1 |
-| limiter_leak, pg_hold, iref_edge, leakage, tm_leak, quiescent | 16 | under 1 each | under 1 |
+| harvest | 3 | 180 | 60 |
+| pce_m14 | 3 | 114 | 39 |
+| vstor_m20 | 3 | 106 | 36 |
+| limiter | 3 | 61 | 21 |
+| pgood | 63 | 11 | under 1 |
+| startup | 6 | 2 | under 1 |
+| limiter_loop | 12 | 2 | under 1 |
+| tm_release | 3 | 1 | under 1 |
+| divider_step, pg_load, limiter_leak, pg_hold, iref_edge, leakage, tm_leak, quiescent | 22 | under 1 each | under 1 |
 
 ## Tools
 
