@@ -23,12 +23,7 @@ append text [string map [list @ROOT@ $root] {
 .param vs_pk={sqrt(8*50*1e-3*pwr(10,-20/10))}
 
 * SOURCE, MATCH AND PADS
-Vsrc src 0 sin(0 {vs_pk} 2.4g)
-Rsrc src ant 50
-Xmatch ant rfin 0 tnetwork
-Crfpad rfin 0 0.15p
-Xdut rfin vstor 0 rectifier
-Cstorpad vstor 0 0.5p
+.include @ROOT@/study/vc/rf_source.sp
 Rload vstor 0 1meg
 
 * Every node starts at 0 V.

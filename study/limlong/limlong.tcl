@@ -58,12 +58,7 @@ proc curve_deck {corner level} {
 .param vstor0=@LEVEL@ vc0=0.25 va0=0.45
 
 * SOURCE, MATCH AND PADS
-Vsrc src 0 sin(0 {vs_pk} 2.4g)
-Rsrc src ant 50
-Xmatch ant rfin 0 tnetwork
-Crfpad rfin 0 0.15p
-Xdut rfin vstor 0 rectifier
-Cstorpad vstor 0 0.5p
+.include @ROOT@/study/vc/rf_source.sp
 
 * FORCED STORAGE
 Vforce vstor 0 @LEVEL@

@@ -23,12 +23,7 @@ proc deck {corner power} {
 .param vstor0=2.65 vc0=0.25 va0=0.45
 
 * SOURCE, MATCH AND PADS
-Vsrc src 0 sin(0 {vs_pk} 2.4g)
-Rsrc src ant 50
-Xmatch ant rfin 0 tnetwork
-Crfpad rfin 0 0.15p
-Xdut rfin vstor 0 rectifier
-Cstorpad vstor 0 0.5p
+.include @ROOT@/study/vc/rf_source.sp
 
 * FORCED STORAGE
 * The first level lasts 1.2 us so that the gates settle from their preset, the others 0.4 us.
