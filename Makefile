@@ -2,12 +2,16 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/maple_wick.toml
 
-GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
-	tclsh benches/include/preset.tcl xdut.xrect $(1)/chip_preset.inc && \
-	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
+PRESET := tclsh benches/include/preset.tcl
+GENERATE = $(PRESET) benches/include/settled_m14.dat xdut xbias $(1)/rectifier_m14.inc && \
+	$(PRESET) benches/include/settled_m20.dat xdut xbias $(1)/rectifier_m20.inc && \
+	$(PRESET) benches/include/settled_m14.dat xdut.xrect xdut.xbias $(1)/chip_m14.inc && \
+	$(PRESET) norf xdut xbias $(1)/rectifier_norf.inc && \
+	$(PRESET) norf xdut.xrect xdut.xbias $(1)/chip_norf.inc && \
+	tclsh benches/include/windows.tcl xdut xbias $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout crossings limiter_long_run generated clean
+.PHONY: test tests signoff regenerate settle chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout crossings limiter_long_run generated clean
 
 test: tests signoff
 
@@ -27,6 +31,13 @@ signoff: regenerate
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# every node of the efficiency benches from the end of long runs at each corner, written into
+# benches/include/settled_m14.dat and settled_m20.dat (about an hour on three cores each)
+settle:
+	tclsh benches/include/settle.tcl m14
+	tclsh benches/include/settle.tcl m20
+	$(MAKE) generated
 
 # whole chip at -14 dBm, typical: PCE on VOUT, storage and PG
 chip:

@@ -1,8 +1,8 @@
-vstor_m20: rectifier at -20 dBm, 2.4 GHz, through the T network into 1 Mohm
+vstor_m20: rectifier and cbias at -20 dBm, 2.4 GHz, through the T network into 1 Mohm
 
 .param pav_dbm=-20 freq=2.4g
 .param vs_pk={sqrt(8*50*1e-3*pwr(10,pav_dbm/10))}
-.param vstor0=1.0 vc0=0.2 va0=0.14
+.param tstop=3u
 
 * SOURCE AND MATCH
 Vsrc src 0 sin(0 {vs_pk} {freq})
@@ -12,20 +12,22 @@ Vrfin rfnet rfin 0
 .include $ROOT/benches/include/tnetwork.sp
 
 * CHIP AND PADS
-Crfpad rfin 0 0.15p
-Xdut rfin vstor 0 rectifier
+Crfpad rfin 0 0.05p
+Xdut rfin vstor nsink 0 rectifier
+Xbias rfin vstor 0 nsink 0 cbias
 Cstorpad vstor 0 0.5p
 Rload vstor 0 1meg
 
 * PRESET
-.include $ROOT/benches/include/rectifier_preset.inc
+* Every node starts where one long run at this corner ended (make settle); the corner is told by vdd.
+.param vstor0={vstor_settled}
+.include $ROOT/benches/include/rectifier_m20.inc
 .ic v(vstor)={vstor0}
 
-.tran 20p 5u 0 20p
-.save v(vstor) v(src) v(ant) v(rfin) i(vrfin) @rload[i]
+* tstop is a whole number of RF cycles; only the last 2 us are kept
+.tran 20p {tstop} {tstop-2u} 20p
 
 .control
-set vc_presets = ( 0.18 0.22 )
 set loadnode = vstor
 let cycles_per_window = 1200
 .endc

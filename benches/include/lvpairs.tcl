@@ -96,7 +96,7 @@ if {[info script] eq $argv0} {
     for {set k 1} {$k <= 12} {incr k} {
         set dp [expr {$k == 1 ? "0" : "xdut.xrect.d[expr {$k - 1}]"}]
         set dn [expr {$k == 12 ? "vstor" : "xdut.xrect.d$k"}]
-        lappend all {*}[lvpairs::pairs $root/spice/rectifier.sp rectifier_stage xdut.xrect.x$k [list $dp $dn rfin 0]]
+        lappend all {*}[lvpairs::pairs $root/spice/rectifier.sp rectifier_stage xdut.xrect.x$k [list $dp $dn rfin xdut.nsink 0]]
     }
     lappend all {*}[lvpairs::pairs $root/spice/vref.sp vref xdut.xpmu.xvref [list vstor xdut.xpmu.pbias xdut.xpmu.tmi xdut.xpmu.vref 0]]
     set all [lsort -unique $all]

@@ -3,7 +3,7 @@
 .subckt tnetwork ant rfin vss
 L1 ant n1 0.5n
 R1 n1 mid 0.377
-C1 mid vss 3.01p
-L2 mid n2 7.99n
-R2 n2 rfin 6.02
+C1 mid vss 0.79p
+L2 mid n2 18.5n
+R2 n2 rfin 13.95
 .ends tnetwork
