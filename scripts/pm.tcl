@@ -5,6 +5,15 @@
 
 namespace eval pm {}
 
+# string is double takes nan and inf, and any comparison with nan is false, so a nan row would drop a crossing
+proc pm::number {text what} {
+    if {[catch {expr {double($text)}} value] || ![string is double -strict $text] || $value != $value
+            || abs($value) > 1e300} {
+        error "$what: '$text' is not a number"
+    }
+    return $value
+}
+
 proc pm::wrap {degrees} {
     return [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
 }
@@ -20,10 +29,11 @@ proc pm::margins {text} {
             continue
         }
         if {[llength $fields] != 3} { error "row with [llength $fields] columns: $line" }
-        foreach field $fields {
-            if {![string is double -strict $field]} { error "'$field' is not a number" }
+        set row {}
+        foreach field $fields name {frequency magnitude phase} {
+            lappend row [number $field $name]
         }
-        lappend rows $fields
+        lappend rows $row
     }
     if {[llength $rows] < 2} {
         error "[llength $rows] rows in a loop gain table"
@@ -67,12 +77,13 @@ proc pm::measure {folder} {
     foreach line [split $log \n] {
         set line [string trim $line]
         if {[regexp {^loop_points:\s*(\S+)$} $line -> value]} {
-            if {![string is integer -strict $value]} { error "bad point count '$value'" }
+            if {![string is integer -strict $value] || $value < 1} { error "bad point count '$value'" }
             set expected $value
         } elseif {[regexp {^loop:} $line]} {
             if {[llength $line] != 5} { error "loop line has [expr {[llength $line] - 1}] fields: $line" }
             lassign $line -> index capacitance vstor file
-            if {![string is double -strict $capacitance]} { error "'$capacitance' is not a capacitance" }
+            set capacitance [number $capacitance "loop $index capacitance"]
+            number $vstor "loop $index storage"
             set handle [open [file join $folder [file tail $file]]]
             set table [read $handle]
             close $handle

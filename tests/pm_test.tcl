@@ -35,3 +35,28 @@ expect_error pm_no_gain {pm::measure [file join $cases_dir pm_no_gain]} {is not 
 expect_error pm_count_short {pm::measure [file join $cases_dir pm_count_short]} {1 loop tables, 2 expected}
 expect_error pm_garbled {pm::measure [file join $cases_dir pm_garbled]} {not a number}
 expect_error pm_missing_file {pm::measure [file join $cases_dir pm_missing_file]} {no such file}
+
+# PEAKED LOOP
+# Second crossing of A / (1 + j f/p) / (1 - (f/f0)^2 + j f/(Q f0)), by bisection above the peak
+proc peaked_margin {gain pole f0 q} {
+    set low $f0
+    set high 1e10
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set real [expr {1 - ($f / $f0) ** 2}]
+        set imaginary [expr {$f / ($q * $f0)}]
+        set magnitude [expr {$gain / hypot(1, $f / $pole) / hypot($real, $imaginary)}]
+        if {$magnitude > 1} { set low $f } else { set high $f }
+    }
+    return [expr {180 - (atan($f / $pole) + atan2($imaginary, $real)) * 180 / acos(-1)}]
+}
+# The table's 100 points a decade read about 0.1 deg high across the resonance, hence 5e-3.
+expect_value pm_peaked {margin_of pm_peaked} [peaked_margin 1000 10 4e4 10] 5e-3
+
+# NON-FINITE VALUES
+expect_error pm_nan_magnitude {pm::measure [file join $cases_dir pm_nan_magnitude]} {magnitude: 'nan' is not a number}
+expect_error pm_minus_nan {pm::measure [file join $cases_dir pm_minus_nan]} {magnitude: '-nan' is not a number}
+expect_error pm_inf_phase {pm::measure [file join $cases_dir pm_inf_phase]} {phase: 'inf' is not a number}
+expect_error pm_log_nan {pm::measure [file join $cases_dir pm_log_nan]} {capacitance: 'nan' is not a number}
+expect_error pm_log_inf {pm::measure [file join $cases_dir pm_log_inf]} {storage: 'inf' is not a number}
+expect_error pm_no_points {pm::measure [file join $cases_dir pm_no_points]} {bad point count '0'}

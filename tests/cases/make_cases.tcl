@@ -192,7 +192,7 @@ proc loop_table {gain poles {phase_form unwrapped} {jump_above 0}} {
     return "[join $rows \n]\n"
 }
 
-proc loop_case {name tables {count ""}} {
+proc loop_case {name tables {count ""} {log_map {}}} {
     file mkdir [file join $::here $name]
     set lines {}
     set index 0
@@ -205,7 +205,7 @@ proc loop_case {name tables {count ""}} {
     }
     lappend lines "loop_points: [expr {$count eq "" ? [llength $tables] : $count}]"
     set handle [open [file join $::here $name run.log] w]
-    puts $handle [join $lines \n]
+    puts $handle [string map $log_map [join $lines \n]]
     close $handle
 }
 
@@ -227,3 +227,48 @@ loop_case pm_unstable [list [loop_table 1000 {10 1e3 3e3}]]
 loop_case pm_unstable_wrapped [list [loop_table 1000 {10 1e3 3e3} wrapped]]
 loop_case pm_jump [list [loop_table 1000 {10 1e4} jump 100]]
 loop_case pm_unstable_with_stable [list $two_pole [loop_table 1000 {10 1e3 3e3} wrapped]]
+
+# PEAKED LOOP AND NON-FINITE VALUES
+# A / (1 + j f/p) / (1 - (f/f0)^2 + j f/(Q f0)) with A 1000, p 10 Hz, f0 40 kHz and Q 10: |T| falls through 1 near
+# 11 kHz, rises above it again before f0 and falls through it a second time near 44 kHz, where the margin is
+# negative. A nan row at the second crossing hides it, and the first crossing alone would read about 88 deg.
+proc peaked_table {gain pole f0 q} {
+    set rows [list " frequency       tmag            tph"]
+    for {set i 0} {$i <= 900} {incr i} {
+        set f [expr {0.1 * pow(10, $i / 100.0)}]
+        set real [expr {1 - ($f / $f0) ** 2}]
+        set imaginary [expr {$f / ($q * $f0)}]
+        set magnitude [expr {$gain / hypot(1, $f / $pole) / hypot($real, $imaginary)}]
+        set phase [expr {-(atan($f / $pole) + atan2($imaginary, $real)) * 180 / acos(-1)}]
+        lappend rows [format " %.10e  %.10e %.10e" $f $magnitude $phase]
+    }
+    return "[join $rows \n]\n"
+}
+
+# column 0, 1 or 2 of the first row below unity after the last crossing
+proc spoil_last_crossing {table column text} {
+    set lines [split $table \n]
+    set previous ""
+    set target ""
+    for {set index 1} {$index < [llength $lines]} {incr index} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {![llength $fields]} { continue }
+        set magnitude [lindex $fields 1]
+        if {$previous ne "" && $previous >= 1 && $magnitude < 1} { set target $index }
+        set previous $magnitude
+    }
+    set fields [regexp -all -inline {\S+} [lindex $lines $target]]
+    lset lines $target " [join [lreplace $fields $column $column $text] {  }]"
+    return [join $lines \n]
+}
+
+set peaked [peaked_table 1000 10 4e4 10]
+loop_case pm_peaked [list $peaked]
+loop_case pm_nan_magnitude [list [spoil_last_crossing $peaked 1 nan]]
+loop_case pm_minus_nan [list [spoil_last_crossing $peaked 1 -nan]]
+loop_case pm_inf_phase [list [spoil_last_crossing $peaked 2 inf]]
+
+# run logs with a nan capacitance, an inf storage level and no table
+loop_case pm_log_nan [list $two_pole] "" {{0.0 2.75} {nan 2.75}}
+loop_case pm_log_inf [list $two_pole] "" {{2.75 } {inf }}
+loop_case pm_no_points {}
