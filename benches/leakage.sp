@@ -5,30 +5,29 @@ Vsrc src 0 0
 Rsrc src ant 50
 Xmatch ant rfin 0 tnetwork
 .include $ROOT/benches/include/tnetwork.sp
-Crfpad rfin 0 0.15p
+Crfpad rfin 0 0.05p
 
 * CHIP
-Xdut rfin vstor 0 rectifier
+* cbias is in its no-RF state, so the sinks are off and every gate returns to its n terminal.
+Xdut rfin vrect nsink 0 rectifier
+Xbias rfin vstor tm nsink 0 cbias
 Vstor vstor 0 {vdd}
+Vrect vstor vrect 0
+Vtm tm 0 0
 
 * PRESET
 * Without RF the stage nodes are set only by picoamp reverse currents, and at slow_cold the operating point
 * fails and ngspice's transient fallback leaves the chain unevenly divided, drifting for milliseconds. Every
 * stage node therefore starts at its even share of storage with no gate compensation, and the figure is read
 * only once every node has stopped moving.
-.param vstor0={vdd} vc0=0 va0=0
-.include $ROOT/benches/include/rectifier_preset.inc
-.save i(vstor)
-.save v(xdut.x1.xs) v(xdut.x2.xs) v(xdut.x3.xs) v(xdut.x4.xs) v(xdut.x5.xs) v(xdut.x6.xs)
-.save v(xdut.x7.xs) v(xdut.x8.xs) v(xdut.x9.xs) v(xdut.x10.xs) v(xdut.x11.xs) v(xdut.x12.xs)
-.save v(xdut.x1.xr) v(xdut.x2.xr) v(xdut.x3.xr) v(xdut.x4.xr) v(xdut.x5.xr) v(xdut.x6.xr)
-.save v(xdut.x7.xr) v(xdut.x8.xr) v(xdut.x9.xr) v(xdut.x10.xr) v(xdut.x11.xr) v(xdut.x12.xr)
+.param vstor0={vdd}
+.include $ROOT/benches/include/rectifier_norf.inc
 
 .tran 1u 2m
 
 .control
 run
-let ileak = -i(vstor)
+let ileak = i(vrect)
 meas tran ileak_early avg ileak from=1.6m to=1.8m
 meas tran ileak_late avg ileak from=1.8m to=2m
 let ileak_na = ileak_late*1e9
@@ -39,7 +38,7 @@ set dot = "."
 let drift_max = 0
 set drift_node = none
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12
-  foreach node a gs gr xs xr
+  foreach node a gs gr ks kr ys yr
     meas tran v_start find v(xdut.x$k$dot$node) at=1.8m
     meas tran v_end find v(xdut.x$k$dot$node) at=2m
     let drift = abs(v_end-v_start)/0.2m

@@ -2,7 +2,7 @@ limiter: whole chip at 0 dBm on a bare pad, first on storage charged to 2.7 V wi
 
 .param pav_dbm=0 freq=2.4g
 .param vs_pk={sqrt(8*50*1e-3*pwr(10,pav_dbm/10))}
-.param vstor0=2.7 vc0=0 va0=0 charged=1
+.param vstor0=2.7 charged=1
 
 * SOURCE AND MATCH
 Vsrc src 0 sin(0 {vs_pk} {freq})
@@ -13,7 +13,7 @@ Xmatch ant rfin 0 tnetwork
 * CHIP, PADS AND LOADS
 .include $ROOT/spice/pmu.sp
 .include $ROOT/spice/maple_wick.sp
-Crfpad rfin 0 0.15p
+Crfpad rfin 0 0.05p
 Xdut rfin vstor vout pg tm 0 maple_wick
 Cstorpad vstor 0 0.5p
 Coutpad vout 0 0.5p
@@ -28,7 +28,7 @@ Ctmpad tm 0 0.5p
 * running, ready high, the PG release delay past and PG high. The bias levels and the limiter's nodes are
 * those of a PMU-alone run held at 2.7 V for 400 us. The rectifier rests at its no-RF state with equal stage
 * steps. With charged=0 and vstor0=0 every preset is zero, which is the operating point of empty storage.
-.include $ROOT/benches/include/chip_preset.inc
+.include $ROOT/benches/include/chip_norf.inc
 .ic v(vstor)={vstor0} v(pg)={vstor0} v(vout)={vstor0}
 .ic v(xdut.xpmu.pbias)={charged*2.083} v(xdut.xpmu.nbias)={charged*0.506} v(xdut.xpmu.ready)={vstor0}
 .ic v(xdut.xpmu.tmi)=0 v(xdut.xpmu.tmb)={vstor0}

@@ -5,7 +5,7 @@ Vsrc src 0 0
 Rsrc src ant 50
 Xmatch ant rfin 0 tnetwork
 .include $ROOT/benches/include/tnetwork.sp
-Crfpad rfin 0 0.15p
+Crfpad rfin 0 0.05p
 
 * CHIP
 .include $ROOT/spice/pmu.sp

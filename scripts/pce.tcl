@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/pce.tcl [RUNLOG]   (default $SIGNOFF_DIR/run.log)
-# Reads the deck:, win:, gate:, rf: and port: lines that benches/include/windows.tcl makes the deck print, and
+# Reads the deck:, win:, gate:, rf:, sink: and port: lines that benches/include/windows.tcl makes the deck print, and
 # prints, for the lowest-PCE gate preset, pce_pct, vstor_v, s11_db, the power reaching RFIN, the power lost in
-# the network and the rectifier's own efficiency. Fails unless storage and every gate drift less than 1 mV/us
+# the network, the power the sinks take and the rectifier's own efficiency. Fails unless storage and every gate drift less than 1 mV/us
 # over the last window of every preset, the windows hold whole cycles of the deck's frequency, the available
 # and load powers agree with the deck's source and load, every preset ran, and the presets agree.
 
@@ -32,6 +32,7 @@ proc pce::parse {text} {
     set windows [dict create]
     set gates [dict create]
     set rf [dict create]
+    set sinks [dict create]
     set ports [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -52,6 +53,10 @@ proc pce::parse {text} {
             if {[llength $rest] != 3} { error "rf line has [llength $rest] fields: $line" }
             lassign $rest preset pnetwork prfin
             dict set rf $preset [list pnetwork [number $pnetwork "rf pnetwork"] prfin [number $prfin "rf prfin"]]
+        } elseif {[regexp {^sink:\s+(.*)$} $line -> rest]} {
+            if {[llength $rest] != 2} { error "sink line has [llength $rest] fields: $line" }
+            lassign $rest preset psink
+            dict set sinks $preset [number $psink "sink power"]
         } elseif {[regexp {^win:\s+(.*)$} $line -> rest]} {
             if {[llength $rest] != 7} { error "win line has [llength $rest] fields: $line" }
             lassign $rest preset index t0 t1 pload pav vstor
@@ -80,7 +85,7 @@ proc pce::parse {text} {
     if {[dict size $windows] == 0} {
         error "no win: lines"
     }
-    return [list $deck $windows $gates $rf $ports]
+    return [list $deck $windows $gates $rf $ports $sinks]
 }
 
 # Drift in V/s between the last window (index 0) and the one before (index 1)
@@ -163,7 +168,7 @@ proc pce::s11_db {port} {
 
 proc pce::measure {text} {
     variable agreement_pct
-    lassign [parse $text] deck windows gates rf ports
+    lassign [parse $text] deck windows gates rf ports sinks
     set count [dict size $windows]
     if {$count != [dict get $deck presets]} {
         error "$count presets ran, the deck has [dict get $deck presets]"
@@ -190,6 +195,9 @@ proc pce::measure {text} {
     if {![dict exists $ports $lowest]} {
         error "preset $lowest: port line missing"
     }
+    if {![dict exists $sinks $lowest]} {
+        error "preset $lowest: sink line missing"
+    }
     # a passive network takes at most the available power and passes at most what it takes
     set last [dict get $windows $lowest 0]
     dict with rf $lowest {}
@@ -198,9 +206,15 @@ proc pce::measure {text} {
         error [format "preset %s: %.4g W into the network and %.4g W into RFIN of %.4g W available" \
             $lowest $pnetwork $prfin [dict get $last pav]]
     }
+    # the sinks draw from the hold nodes, so their power is positive and part of what reaches RFIN
+    set psink [dict get $sinks $lowest]
+    if {$psink < 0 || $psink > $prfin} {
+        error [format "preset %s: sinks take %.4g W of %.4g W at RFIN" $lowest $psink $prfin]
+    }
     return [dict create pce_pct [dict get $results $lowest pce] vstor_v [dict get $results $lowest vstor] \
         preset $lowest s11_db [s11_db [dict get $ports $lowest]] \
         prfin_uw [expr {$prfin * 1e6}] network_loss_uw [expr {($pnetwork - $prfin) * 1e6}] \
+        sink_uw [expr {$psink * 1e6}] \
         rectifier_pct [expr {100.0 * [dict get $last pload] / $prfin}]]
 }
 
@@ -219,7 +233,7 @@ if {[info script] eq $argv0} {
         puts stderr "pce.tcl: $message"
         exit 1
     }
-    foreach name {pce_pct vstor_v s11_db prfin_uw network_loss_uw rectifier_pct} {
+    foreach name {pce_pct vstor_v s11_db prfin_uw network_loss_uw sink_uw rectifier_pct} {
         puts [format "%s = %.6g" $name [dict get $answer $name]]
     }
 }

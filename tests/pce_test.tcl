@@ -13,6 +13,7 @@ expect_value pce_single {pce_figure pce_single.log pce_pct} $single
 expect_value pce_vstor {pce_figure pce_single.log vstor_v} [expr {sqrt(4.78)}]
 expect_value pce_prfin {pce_figure pce_single.log prfin_uw} 16.6
 expect_value pce_network_loss {pce_figure pce_single.log network_loss_uw} 22.6
+expect_value pce_sink {pce_figure pce_single.log sink_uw} 0.18
 expect_value pce_rectifier {pce_figure pce_single.log rectifier_pct} [expr {100 * 4.78 / 16.6}]
 
 # S11 IN COSINE AND SINE PHASE
@@ -56,6 +57,11 @@ expect_error pce_deck_nan {pce::measure [read_case pce_deck_nan.log]} {not a num
 expect_error pce_no_rf {pce::measure [read_case pce_no_rf.log]} {rf line missing}
 expect_error pce_rf_negative {pce::measure [read_case pce_rf_negative.log]} {into RFIN}
 expect_error pce_rf_gain {pce::measure [read_case pce_rf_gain.log]} {into RFIN}
+
+# SINK POWER
+expect_error pce_no_sink {pce::measure [read_case pce_no_sink.log]} {sink line missing}
+expect_error pce_sink_negative {pce::measure [read_case pce_sink_negative.log]} {sinks take}
+expect_error pce_sink_excess {pce::measure [read_case pce_sink_excess.log]} {sinks take}
 
 # MISSING OR GARBLED INPUT
 expect_error pce_missing_window {pce::measure [read_case pce_missing_window.log]} {window 1 missing}

@@ -121,6 +121,7 @@ expect_post_figures pce_post_single $command [post_folder pce_single {run.log pc
     [list figure s11_db [expr {20 * log10(1.0 / 3)}]] \
     {figure prfin_uw 16.6} \
     {figure network_loss_uw 22.6} \
+    {figure sink_uw 0.18} \
     [list figure rectifier_pct [expr {100 * 4.78 / 16.6}]]]
 
 # LV STRESS

@@ -16,7 +16,7 @@ proc write {name text} {
 # storage sqrt(PLOAD x 1 Mohm). Of the available power 39.2 uW enters the network and 16.6 uW reaches RFIN.
 proc pce_log {presets {options {}}} {
     set defaults {drift_gate 0 drift_vstor 0 t_length 0.5e-6 drop_window {} garble {} drop_gates 0
-        port {0.5 0 0.005 0} rf {39.2e-6 16.6e-6} deck {2.4e9 0.126191 1e6} count {} drop {}}
+        port {0.5 0 0.005 0} rf {39.2e-6 16.6e-6} sink 0.18e-6 deck {2.4e9 0.126191 1e6} count {} drop {}}
     set options [dict merge $defaults $options]
     set count [dict get $options count]
     if {$count eq ""} { set count [expr {[llength $presets] / 2}] }
@@ -50,6 +50,9 @@ proc pce_log {presets {options {}}} {
         }
         if {"port" ni [dict get $options drop]} {
             lappend lines "port: $preset [dict get $options port]"
+        }
+        if {"sink" ni [dict get $options drop]} {
+            lappend lines "sink: $preset [dict get $options sink]"
         }
     }
     return "Reference value :  1.0e-06 noise the parser must skip\n[join $lines \n]\n"
@@ -98,6 +101,11 @@ write pce_deck_nan.log [pce_log {0.30 4.78e-06} {deck {2.4e9 nan 1e6}}]
 write pce_no_rf.log [pce_log {0.30 4.78e-06} {drop rf}]
 write pce_rf_negative.log [pce_log {0.30 4.78e-06} {rf {39.2e-6 -16.6e-6}}]
 write pce_rf_gain.log [pce_log {0.30 4.78e-06} {rf {16.6e-6 39.2e-6}}]
+
+# sink power: missing, negative, and more than reaches RFIN
+write pce_no_sink.log [pce_log {0.30 4.78e-06} {drop sink}]
+write pce_sink_negative.log [pce_log {0.30 4.78e-06} {sink -0.18e-6}]
+write pce_sink_excess.log [pce_log {0.30 4.78e-06} {sink 20e-6}]
 
 # port: Z = 50 + 50j driven in cosine phase (V = 1), a current of the wrong sign (Z = -100), and sine-phase
 # drives (V = -j, as sin(wt)) into 50 + 50j, 100 and 20 - 30j; a missing port line
