@@ -7,7 +7,7 @@ GENERATE = tclsh benches/include/preset.tcl xdut $(1)/rectifier_preset.inc && \
 	tclsh benches/include/windows.tcl xdut $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout crossings limiter_long_run generated clean
+.PHONY: test tests signoff regenerate chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout crossings limiter_long_run stage_study generated clean
 
 test: tests signoff
 
@@ -51,6 +51,11 @@ comp_study:
 	tclsh study/comp/comp.tcl -variant study/comp/boot_stage.sp run
 	tclsh study/comp/comp.tcl -variant study/comp/device_pump.sp run
 	tclsh study/comp/replica_iv.tcl run
+
+# stage 1 and stage 6 alone at -14 and -20 dBm and every corner, with ideal and then Schottky-blocked sinks, a
+# two-device replica, three auxiliaries and two main widths (results in doc/stage_study.md)
+stage_study:
+	tclsh study/stage/stage.tcl run
 
 # the class AB limiter of study/limiter/ in a copy of the project, on its own benches and limiter_leak, typical
 CANDIDATE := build/limiter_candidate
