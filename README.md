@@ -90,6 +90,13 @@ in doc/comp_study.md):
 
     make comp_study
 
+Run one rectifier stage alone as stage 1 and stage 6 of the chain at -14 and -20 dBm and every corner, first
+with ideal sinks and then with the product's Schottky-blocked sinks over a few reference currents, with a
+two-device replica, three auxiliaries and two main widths as study variants (about 39 minutes on two cores;
+results in doc/stage_study.md):
+
+    make stage_study
+
 Run the class AB limiter candidate of study/limiter/ in a copy of the project on its own benches
 (doc/limiter_candidate.md), the benches' integration settings on pce_m14 against finer and fixed steps and
 trap (doc/step_check.md, about 2.5 CPU-hours), and the rectifier's current against forced storage at 0 and
