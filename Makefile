@@ -11,7 +11,7 @@ GENERATE = $(PRESET) benches/include/settled_m14.dat xdut xbias $(1)/rectifier_m
 	tclsh benches/include/windows.tcl xdut xbias $(1)/rectifier_windows.inc && \
 	tclsh benches/include/lvpairs.tcl $(1)/chip_lvpairs.inc
 
-.PHONY: test tests signoff regenerate settle chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout crossings limiter_long_run stage_study generated clean
+.PHONY: test tests signoff regenerate settle chain_mismatch chip stage vc_study comp_study limiter_candidate step_check cold_start rect_rout crossings limiter_long_run stage_study generated clean
 
 test: tests signoff
 
@@ -38,6 +38,11 @@ settle:
 	tclsh benches/include/settle.tcl m14
 	tclsh benches/include/settle.tcl m20
 	$(MAKE) generated
+
+# pce_m14 at typical over 20 fixed-seed mismatch samples, 4 us each from the settled preset (results in
+# doc/chain_mismatch.md)
+chain_mismatch:
+	tclsh study/mismatch/mismatch.tcl 20
 
 # whole chip at -14 dBm, typical: PCE on VOUT, storage and PG
 chip:

@@ -25,16 +25,16 @@ Xdut dp dn rfin nsink 0 rectifier_stage
 
 .control
 * CORNER
-* Sink current per corner from the stage study; the preset is the corner's best Vc.
-let current = 38e-9
+* Sink current per corner from the stage study for the two-device replica; the preset is the corner's best Vc.
+let current = 18e-9
 let best = 0.225
 if $temp lt 13
-  let current = 10e-9
+  let current = 4.5e-9
   let best = 0.45
 end
 if $temp gt 13
   if $temp lt 48
-    let current = 20e-9
+    let current = 9e-9
     let best = 0.35
   end
 end

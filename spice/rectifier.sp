@@ -16,23 +16,25 @@ Xwd dn vss cparasitic c=3f             ; d(k) wiring and well edge
 XMs a gs dp dn sg13_lv_pmos w=6u l=0.13u ng=2      ; best product at 4 to 8 um, Cin share of 6 um
 XHs gs a cap_cmim w=7.1u l=7.1u                    ; 76 fF, over 10x the gate coupling to dp, so gs follows a(k)
 Xwhs gs vss cparasitic c=2f                        ; hold plate and gate wiring
-XRs a gs gs dn sg13_lv_pmos w=0.15u l=0.13u        ; replica at 1/40 of the main, sets the level
+XRs a gs ms dn sg13_lv_pmos w=0.15u l=0.13u        ; replica, upper of two minimum devices: half the sink current for the same Vc
+XRs2 ms gs gs dn sg13_lv_pmos w=0.15u l=0.13u      ; replica, lower, gate and drain on the hold node
 XBs gs ks vss schottky_nbl1                        ; blocks the sink when gs goes below VSS
 XNs ks nsink vss vss sg13_hv_nmos w=1u l=2u        ; sink, copy of the cbias mirror master
 Xwks ks vss cparasitic c=1f
-XDs ys ys a dn sg13_hv_pmos w=0.3u l=0.45u         ; aux drop: two thresholds before the aux conducts
-XAs gs dp ys dn sg13_hv_pmos w=0.3u l=0.45u        ; aux: caps Vc toward 0 dBm, off at -14 dBm reverse peaks
+XDs ys ys a dn sg13_hv_pmos w=0.3u l=1u            ; aux drop: two thresholds before the aux conducts, long to stay off at -10 dBm
+XAs gs dp ys dn sg13_hv_pmos w=0.3u l=1u           ; aux: caps Vc toward 0 dBm, 1.6 nA peak at -10 dBm, fast_hot
 
 * series main: p = a, n = dn
 XMr dn gr a dn sg13_lv_pmos w=6u l=0.13u ng=2      ; same size as the shunt, both carry the stage current
 XHr gr dn cap_cmim w=7.1u l=7.1u                   ; 76 fF, holds gr to d(k) against the gate overlap to a(k)
 Xwhr gr vss cparasitic c=2f
-XRr dn gr gr dn sg13_lv_pmos w=0.15u l=0.13u       ; as XRs
+XRr dn gr mr dn sg13_lv_pmos w=0.15u l=0.13u       ; as XRs
+XRr2 mr gr gr dn sg13_lv_pmos w=0.15u l=0.13u      ; as XRs2
 XBr gr kr vss schottky_nbl1                        ; as XBs
 XNr kr nsink vss vss sg13_hv_nmos w=1u l=2u        ; as XNs
 Xwkr kr vss cparasitic c=1f
-XDr yr yr dn dn sg13_hv_pmos w=0.3u l=0.45u        ; as XDs
-XAr gr a yr dn sg13_hv_pmos w=0.3u l=0.45u         ; as XAs
+XDr yr yr dn dn sg13_hv_pmos w=0.3u l=1u           ; as XDs
+XAr gr a yr dn sg13_hv_pmos w=0.3u l=1u            ; as XAs
 
 .ends rectifier_stage
 

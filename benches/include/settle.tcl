@@ -43,9 +43,9 @@ proc settle::estimate {power corners} {
     return $lines
 }
 
-# a copy of the bench that runs LENGTH, in a configuration of its own beside the project's
-proc settle::long_bench {bench length} {
-    set folder $::root/build/settle
+# a copy of BENCH that runs LENGTH, as bench NAME of a configuration of its own in FOLDER that includes the
+# project's, with EXTRA appended to it
+proc settle::long_bench {bench length folder name {extra ""}} {
     file mkdir $folder
     set handle [open $::root/benches/$bench.sp]
     set text [read $handle]
@@ -53,14 +53,17 @@ proc settle::long_bench {bench length} {
     if {![regsub -line {^\.param tstop=\S+$} $text ".param tstop=$length" text]} {
         error "benches/$bench.sp has no .param tstop line"
     }
-    set handle [open $folder/settle_$bench.sp w]
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
     puts -nonewline $handle $text
     close $handle
-    set handle [open $folder/settle.toml w]
-    puts $handle "include = \"signoff/maple_wick.toml\""
-    puts $handle "\n\[\[bench\]\]\nname = \"settle_$bench\"\ndeck = \"build/settle/settle_$bench.sp\"\nminutes = 200"
+    set relative [string range $deck [string length $::root/] end]
+    set config [file join $folder $name.toml]
+    set handle [open $config w]
+    puts $handle "include = \"signoff/maple_wick.toml\"\n\n\[\[bench\]\]\nname = \"$name\""
+    puts $handle "deck = \"$relative\"\npost = \"tclsh scripts/pce.tcl\"\nminutes = 200$extra"
     close $handle
-    return $folder/settle.toml
+    return $config
 }
 
 proc settle::write_data {path lines power} {
@@ -120,7 +123,7 @@ proc settle::run {power corners} {
         exec tclsh $::here/preset.tcl $data xdut xbias $include
         set out $::root/build/settle/$power/round$round
         file delete -force $out
-        set config [long_bench $bench $length]
+        set config [long_bench $bench $length $::root/build/settle settle_$bench]
         set status [catch {exec signoff sim $config settle_$bench --corner [join $open ,] \
             -j $parallel --out $out >@ stdout 2>@ stderr} message]
         if {$status} { puts "settle: signoff sim ended with: $message" }

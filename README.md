@@ -1,17 +1,17 @@
 # maple-wick
 
-maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for batteryless smart-building sensors. A 12-stage Dickson rectifier of sg13_lv PMOS with adaptive threshold compensation turns RF power from a 50 ohm antenna into charge on the storage pad. A small power-management section on the storage node reports power-good, clamps the storage node below 3.0 V and lets a tester isolate the rectifier. The front end has no clocked logic and no trim.
+maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for batteryless smart-building sensors. A 12-stage Dickson rectifier of sg13_lv PMOS with adaptive threshold compensation turns RF power from a 50 ohm antenna into charge on the storage pad. Each main gate's compensation is set by a minimum replica of the main device carrying a sink current that cbias mirrors from one reference while RF is present. A small power-management section on the storage node reports power-good, clamps the storage node below 3.0 V and lets a tester isolate the rectifier. The front end has no clocked logic and no trim.
 
 ```
  antenna  50 ohm   T network (off chip)              chip
-   Vs ---/\/\/---+--L1--+--L2--+----- RFIN --> rectifier --+-- VSTOR (pad, storage)
-                        C1                    12 stages    |
-                        |                                  +--> limiter (shunt NMOS to VSS)
-                       VSS                                 |
-           iref --pbias--> vref --vref--+                  +--> divider --tap_pg--> pgood --> PG
-                                        +--> pgood         |            --tap_lim--> limiter
-                                        +--> limiter       +--> testmode load switch --> VOUT (load)
-           TM --> testmode --tmi/tmb--> iref, vref, divider, pgood, limiter, load switch
+   Vs ---/\/\/---+--L1--+--L2--+----- RFIN --+--> rectifier -----------+-- VSTOR (pad, storage)
+                        C1                    |    12 stages, a replica  |
+                        |                     |    and a sink per gate   +--> limiter (shunt NMOS to VSS)
+                       VSS                    |     ^ nsink              |
+                                              +--> cbias: RF detector,   +--> divider --tap_pg--> pgood --> PG
+                                                   reference             |            --tap_lim--> limiter
+           iref --pbias--> vref --vref--> pgood, limiter                 +--> testmode load switch --> VOUT (load)
+           TM --> testmode --tmi/tmb--> iref, vref, divider, pgood, limiter, load switch;  TM --> cbias
 ```
 
 ## Results
