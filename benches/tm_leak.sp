@@ -1,7 +1,13 @@
-tm_leak: current from storage into the PMU and the load switch with TM high and storage forced
+tm_leak: current from storage into the PMU, cbias and the load switch with TM high and storage forced
 
 .include $ROOT/spice/pmu.sp
 Xdut vstor vout pg tm 0 pmu
+Xbias rfin vstor tm nsink 0 cbias
+Crfpad rfin 0 0.05p
+Rrfin rfin 0 50                   ; the antenna through the network, no RF
+* one copy of the rectifier's sinks on nsink; their drain current comes from the hold nodes, not from storage
+Xsink sinkd nsink 0 0 sg13_hv_nmos w=1u l=2u
+Vsinkd sinkd 0 0.3
 Vstor vstor 0 {vdd}
 Coutpad vout 0 0.5p
 Rload vout 0 1meg

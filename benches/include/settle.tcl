@@ -73,6 +73,30 @@ proc settle::write_data {path lines power} {
     close $handle
 }
 
+# keep the settled value of every node the circuit still has, estimate the nodes it gained
+proc settle::complete {data power} {
+    variable storage
+    set corners {typical slow_cold fast_hot}
+    set found [dict create]
+    if {[file exists $data]} {
+        set handle [open $data]
+        foreach line [split [read $handle] \n] {
+            if {$line eq "" || [string index $line 0] eq "#"} { continue }
+            dict set found [lindex $line 0] [lindex $line 1] [lindex $line 2]
+        }
+        close $handle
+    }
+    set lines {}
+    foreach line [estimate $power $corners] {
+        lassign $line corner name value
+        if {[dict exists $found $corner $name]} {
+            set value [dict get $found $corner $name]
+        }
+        lappend lines "$corner $name $value"
+    }
+    write_data $data [lsort $lines] $power
+}
+
 # the run log's node: lines as CORNER NAME VALUE lines, and the largest drift of storage or a gate in V/s
 proc settle::read_log {corner path} {
     set handle [open $path]
@@ -114,9 +138,7 @@ proc settle::run {power corners} {
     set bench [dict get $benches $power]
     set data $::root/benches/include/settled_$power.dat
     set include $::root/benches/include/rectifier_$power.inc
-    if {![file exists $data]} {
-        write_data $data [estimate $power $corners] $power
-    }
+    complete $data $power
     set open $corners
     for {set round 1} {$round <= $rounds && [llength $open]} {incr round} {
         # the bench reads the include generated from the data of the round before
