@@ -35,7 +35,7 @@ XS22 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 XS23 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 XS24 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 
-.tran 100n 80u
+.tran 100n 160u
 .save i(vdrain) i(vstor) v(nsink)
 
 .control
@@ -53,10 +53,10 @@ foreach point 1 2
   let ic_late = -1e9
   let is_early = -1e9
   let is_late = -1e9
-  meas tran ic_early avg icn from=60u to=70u
-  meas tran ic_late avg icn from=70u to=80u
-  meas tran is_early avg istor from=60u to=70u
-  meas tran is_late avg istor from=70u to=80u
+  meas tran ic_early avg icn from=140u to=150u
+  meas tran ic_late avg icn from=150u to=160u
+  meas tran is_early avg istor from=140u to=150u
+  meas tran is_late avg istor from=150u to=160u
   if is_late < -1e8
     echo "cbias_idle: no storage current measured"
     quit 1

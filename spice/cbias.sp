@@ -23,8 +23,8 @@ XMN2 pbias nbias rtop vss sg13_hv_nmos w=1.2u l=6u ng=4      ; K = 4 as four fin
 XR1 rtop foot vss rhigh w=0.5u l=100u b=11                    ; about 3.6 Mohm, sets 13 nA at typical
 XCR1 rtop vss cparasitic c=35f                                ; rhigh body, half on each end
 XCR2 foot vss cparasitic c=35f
-XMNE foot det vss vss sg13_lv_nmos w=2u l=1u                  ; RF enable, carries 2 Ic at 0.13 V of det
-XMB nbias vss vss vss sg13_lv_nmos w=0.15u l=2u               ; bleeder, holds nbias low without RF (0.4 nA at fast_hot)
+XMNE foot det vss vss sg13_lv_nmos w=0.3u l=1.5u               ; RF enable, W/L 0.2 keeps the no-RF core under 1 nA at fast_hot, 70 C
+XMB nbias vss vss vss sg13_lv_nmos w=0.3u l=1u                 ; bleeder, 1.5x the enable's leakage, so the core cannot idle on it
 
 * OUTPUT
 XMP3 nsink pbias supply vstor sg13_hv_pmos w=0.5u l=2u       ; copy of the core current
