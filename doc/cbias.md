@@ -59,7 +59,8 @@ reference has a stable zero state and needs about 10 nA for 2 us to leave it. At
 the only RF signal available within a microsecond is a peak detector's 0.11 to 0.15 V, which turns on an
 lv gate but no hv gate. Every lv path that could start the core from storage would see 2 to 3 V while idle.
 The local rail of the plan, a few Schottky stages on RFIN, gave 0.05 V after 2 us at slow_cold and took
-about 0.5 uW of RF, so it can neither power the reference nor start it. Driving nsink from empty storage
+about 0.5 uW of RF in exploratory decks that are not kept, so it can neither power the reference nor start
+it. Driving nsink from empty storage
 is therefore not built either.
 
 ## Break test

@@ -17,7 +17,8 @@ level turns on only an sg13_lv gate, and every sg13_lv path that could pull pbia
 and ground while idle, which puts 2 to 3 V across a device rated 1.5 V. An sg13_hv start device needs about
 0.5 V on its gate at slow_cold.
 
-Tried on the way, in exploratory runs of the schematic that are not kept:
+Tried on the way, in exploratory ngspice decks of the schematic that are not kept in the repository, so
+these figures cannot be remade from it:
 
 - A local rail pumped from RFIN by two to four Schottky doublers with 6 fF couplings reached only 0.05 V
   after 2 us and 0.21 V after 20 us at slow_cold, 0.49 V at typical, and took about 0.5 uW of RF. It
