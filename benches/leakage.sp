@@ -23,13 +23,13 @@ Vtm tm 0 0
 .param vstor0={vdd}
 .include $ROOT/benches/include/rectifier_norf.inc
 
-.tran 1u 2m
+.tran 1u 10m
 
 .control
 run
 let ileak = i(vrect)
-meas tran ileak_early avg ileak from=1.6m to=1.8m
-meas tran ileak_late avg ileak from=1.8m to=2m
+meas tran ileak_early avg ileak from=9.6m to=9.8m
+meas tran ileak_late avg ileak from=9.8m to=10m
 let ileak_na = ileak_late*1e9
 
 * node drift over the read window, every stage node
@@ -39,8 +39,8 @@ let drift_max = 0
 set drift_node = none
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   foreach node a gs gr ks kr ys yr
-    meas tran v_start find v(xdut.x$k$dot$node) at=1.8m
-    meas tran v_end find v(xdut.x$k$dot$node) at=2m
+    meas tran v_start find v(xdut.x$k$dot$node) at=9.8m
+    meas tran v_end find v(xdut.x$k$dot$node) at=10m
     let drift = abs(v_end-v_start)/0.2m
     if drift > drift_max
       let drift_max = drift
@@ -49,8 +49,8 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   end
 end
 foreach k 1 2 3 4 5 6 7 8 9 10 11
-  meas tran v_start find v(xdut.d$k) at=1.8m
-  meas tran v_end find v(xdut.d$k) at=2m
+  meas tran v_start find v(xdut.d$k) at=9.8m
+  meas tran v_end find v(xdut.d$k) at=10m
   let drift = abs(v_end-v_start)/0.2m
   if drift > drift_max
     let drift_max = drift

@@ -2,7 +2,7 @@ pce_m14: rectifier and cbias at -14 dBm, 2.4 GHz, through the T network into 1 M
 
 .param pav_dbm=-14 freq=2.4g
 .param vs_pk={sqrt(8*50*1e-3*pwr(10,pav_dbm/10))}
-.param tstop=3u
+.param tstop=1.5u
 
 * SOURCE AND MATCH
 Vsrc src 0 sin(0 {vs_pk} {freq})
@@ -24,8 +24,8 @@ Rload vstor 0 1meg
 .include $ROOT/benches/include/rectifier_m14.inc
 .ic v(vstor)={vstor0}
 
-* tstop is a whole number of RF cycles; only the last 2 us are kept
-.tran 20p {tstop} {tstop-2u} 20p
+* tstop is a whole number of RF cycles; only the last 1 us is kept
+.tran 20p {tstop} {tstop-1u} 20p
 
 .control
 set loadnode = vstor

@@ -169,3 +169,73 @@ finding below was worked as a concrete case. A second review of the plan later a
      - Minor
      - The rule script reports the shapes it checked and says so when there are none.
      - None yet. The rule script comes with the layout.
+   * - DR-26
+     - A sink on VSS cannot pull the bottom stages' gates below ground, and an unblocked sink collapses the chain.
+     - Serious
+     - Each sink sits behind a schottky_nbl1, anode on the hold node. The bottom stages still lose their compensation (doc/failures/stage_blocked_low_hold.md), and a pull below VSS is open (DR-44).
+     - `make stage_study` (doc/stage_study.md): stage 1 ends 60 to 150 mV below the best Vc at every corner. `make settle`: the bottom four or five stages of the chain lose their compensation and their DC steps. pce_m14dbm.
+   * - DR-27
+     - The hv auxiliaries collapse Vc at fast_hot and -14 dBm.
+     - Serious
+     - The auxiliary is a diode-dropped pair of w=0.3u l=1u hv PMOS, so it needs about two thresholds of reverse swing.
+     - `make stage_study`: 1.56 nA on the -10 dBm reverse peak and 0.06 nA at -14 dBm at fast_hot, against 18 nA of sink current. pce_m14dbm at fast_hot. lv_stress at 0 dBm (limiter bench).
+   * - DR-28
+     - fast_hot misses 0.8 V at -20 dBm even with ideal sinks.
+     - Serious
+     - A replica of two minimum devices in series halves the sink current for the same Vc (`make stage_study`: 16 to 23.5 nA at fast_hot against 34 to 46 nA).
+     - vstor_m20dbm at fast_hot, with the sinks' power printed (vstor_m20 bench).
+   * - DR-37
+     - The CPU budget did not close.
+     - Serious
+     - The chain's rate was measured first: 418 s of CPU for 2.1 us of pce_m14 at typical, about 200 s per us. The efficiency benches run 1.5 us from a settled preset, harvest and start stop at their event.
+     - The README's CPU table and the CI time recorded with each landing.
+   * - DR-38
+     - A measurement can print a wrong figure and pass.
+     - Serious
+     - pm.tcl refuses nan and inf. Each post command runs in a test on empty, garbled and missing input and must exit non-zero with a message. The lv pair include has known-answer tests.
+     - tests/pm_test.tcl, tests/post_test.tcl, tests/lvpairs_test.tcl. The preset and window generators have no tests yet.
+   * - DR-39
+     - A start current that stays on adds to Ic at fast_hot and at high power.
+     - Minor
+     - Not built. cbias has no start path yet (doc/failures/cbias_start.md).
+     - None yet. The cbias bench prints the sink current at -14 and 0 dBm.
+   * - DR-42
+     - An uncompensated chain cannot start itself.
+     - Serious
+     - Not fixed. Even sinks running from the first cycle do not start the chain from empty storage, because every gate then needs its hold node below VSS (doc/failures/chain_start_empty.md).
+     - start_m14 (start bench, every node at 0 V, -14 dBm), pending.
+   * - DR-43
+     - An RF-made negative rail does not pump.
+     - Serious
+     - No RF-made negative rail.
+     - None needed. Two Schottky doublers on RFIN were also too weak for cbias's detector (doc/failures/cbias_start.md).
+   * - DR-44
+     - The bottom stages need a pull below VSS at -20 dBm.
+     - Serious
+     - Open. The chain runs of `make settle` show the bottom stages losing their steps at -14 dBm as well.
+     - vstor_m20dbm at every corner, pending.
+   * - DR-45
+     - The blocked chain settles far slower than 3 us.
+     - Serious
+     - Every node's preset comes from the end of long runs per corner (`make settle`, benches/include/settled_m14.dat and settled_m20.dat, committed with their generator). The benches run 1.5 us from it and judge the drift of storage and every gate.
+     - pce_m14dbm and vstor_m20dbm (drift rule of scripts/pce.tcl).
+   * - DR-46
+     - A passive start pump cannot both start slow_cold and leave fast_hot alone.
+     - Serious
+     - Not built. The start path and its switch are open with DR-42.
+     - start_m14, pending.
+   * - DR-47
+     - A reference that spreads only two times leaves fast_hot 45 mV low.
+     - Serious
+     - cbias's core is a beta multiplier in moderate inversion, which spreads about three times (13.4, 8.4 and 25.9 nA at typical, slow_cold and fast_hot once started, doc/cbias.md).
+     - The cbias rows, a minimum and a maximum sink current per corner (cbias bench).
+   * - DR-48
+     - The shunt replica's well belongs on d(k), not on a(k).
+     - Minor
+     - Every well of the stage, replicas included, is on d(k) (spice/rectifier.sp).
+     - The stage netlist and the lv pair include, which reads every sg13_lv terminal pair of the stage.
+   * - DR-49
+     - A minimum replica's threshold spread moves each gate's Vc.
+     - Minor
+     - The replica is two minimum devices in series.
+     - `make chain_mismatch` (20 fixed-seed samples of pce_m14 at typical). Not run yet.

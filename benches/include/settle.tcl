@@ -143,6 +143,7 @@ proc settle::run {power corners} {
     for {set round 1} {$round <= $rounds && [llength $open]} {incr round} {
         # the bench reads the include generated from the data of the round before
         exec tclsh $::here/preset.tcl $data xdut xbias $include
+        exec tclsh $::here/windows.tcl xdut xbias $::here/rectifier_windows.inc
         set out $::root/build/settle/$power/round$round
         file delete -force $out
         set config [long_bench $bench $length $::root/build/settle settle_$bench]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/include/windows.tcl RECT BIAS OUT
-# Writes the .control block that runs an efficiency deck once and prints, for four windows of whole RF cycles
+# Writes the .control block that runs an efficiency deck once and prints, for two windows of whole RF cycles
 # at the end of the run, the lines that scripts/pce.tcl reads:
 #   deck: 1 FREQUENCY VS_PK RLOAD          (read off vsrc and rload)
 #   win: settled J T0 T1 PLOAD PAV VSTOR
@@ -92,7 +92,7 @@ let tend = time[length(time)-1]
 let pload = v($loadnode)*@rload[i]
 let psrc = v(src)*v(src)/200
 let ia = (v(src)-v(ant))/50
-foreach j 0 1 2 3
+foreach j 0 1
   let jj = $j
   let t1 = tend-jj*wlen
   let t0 = t1-wlen
