@@ -74,10 +74,21 @@ The single-stage results are in doc/rectifier_stage.md, and the design review ta
 
 ## Use
 
-Run the whole chip at -14 dBm at the typical corner and print PCE on VOUT, the storage level and PG over storage
-(an 8 us RF run, about an hour of one core):
+Run the whole chip at -14 dBm at the typical corner from 5 mV below the PG threshold until PG is high
+(at most a 6 us RF run, about 25 minutes of one core):
 
     make chip
+
+Run pce_m14 and vstor_m20 for 8 us a round at every corner from their committed presets, write the node values
+at the end into benches/include/settled_m14.dat and settled_m20.dat, and regenerate the bench includes from them
+(up to three rounds a power, about 40 minutes a round on three cores; results in doc/chain_settle.md):
+
+    make settle
+
+Run pce_m14 at typical over 20 fixed-seed mismatch samples, each 4 us from the settled preset (about 4
+CPU-hours; results in doc/chain_mismatch.md):
+
+    make chain_mismatch
 
 Run the compensation study (one stage with Vc forced, over width, Vc, corner and power, about 25 minutes on
 two cores; results in doc/vc_study.md):
@@ -158,9 +169,9 @@ Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNO
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the pmu and maple_wick levels that connect them |
-| benches/ | ngspice decks, one per bench of the configuration; benches/include holds the T network and generated presets |
+| benches/ | ngspice decks, one per bench of the configuration; benches/include holds the T network, the settled node values and the generators of the presets, windows and lv pairs with their output |
 | scripts/ | Tcl measurements run after a deck (PCE with the drift rule, S11, lv stress, PG thresholds, phase margin) |
 | tests/ | tests of the measurements; tests/cases holds their inputs |
-| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation, study/limiter/: the class AB limiter candidate, study/step/: the step check, study/rout/: the rectifier's current against forced storage, study/limlong/: the limiter's long run), and study/crossings/ holds a configuration for the crossings of the specification's ranges, run by make |
+| study/ | design studies outside the sign-off, each with its own Tcl driver (study/vc/: the forced-Vc study, study/comp/: the replica-set compensation, study/limiter/: the class AB limiter candidate, study/step/: the step check, study/rout/: the rectifier's current against forced storage, study/limlong/: the limiter's long run, study/stage/: the single-stage study, study/cbias/: the cbias core and detector, study/mismatch/: the chain's mismatch run), and study/crossings/ holds a configuration for the crossings of the specification's ranges, run by make |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review table and one note per design failure |
