@@ -34,8 +34,8 @@ Ctmpad tm 0 0.5p
 .include $ROOT/benches/include/chip_m14.inc
 .ic v(vstor)={vstor0} v(pg)=0
 
-* The run stops once PG is high, and at 6 us at the latest.
-.tran 20p 6u 0 20p
+* The run stops once PG is high, and at 4 us at the latest.
+.tran 20p 4u 0 20p
 .save v(vstor) v(pg) v(vout) v(src) v(ant) v(rfin) i(vrfin) v(xdut.xpmu.vref) v(xdut.xpmu.tap_pg)
 
 .control

@@ -75,7 +75,7 @@ The single-stage results are in doc/rectifier_stage.md, and the design review ta
 ## Use
 
 Run the whole chip at -14 dBm at the typical corner from 5 mV below the PG threshold until PG is high
-(at most a 6 us RF run, about 25 minutes of one core):
+(at most a 4 us RF run, about 20 minutes of one core):
 
     make chip
 
