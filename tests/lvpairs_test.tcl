@@ -16,7 +16,7 @@ expect_equal lvpairs_device_nodes {dict get [lvpairs::device_pairs $case lvcase 
 # XM3 adds no pair that XM1 lacks, so 6 + 3 distinct pairs
 expect_equal lvpairs_shared {llength [lvpairs::pairs $case lvcase x1 $map]} 9
 expect_error lvpairs_hv_only {lvpairs::pairs $case hvonly x1 {a b}} {no sg13_lv device}
-expect_error lvpairs_no_subckt {lvpairs::pairs $case missing x1 {a b}} {no sg13_lv device}
+expect_error lvpairs_no_subckt {lvpairs::pairs $case missing x1 {a b}} {no subcircuit missing}
 
 # GENERATED INCLUDE
 # The generator reads spice/ beside its own folder, so a copy of it runs in a scratch tree whose
@@ -26,6 +26,7 @@ proc generated_include {name rectifier vref} {
     file delete -force $tree
     file mkdir [file join $tree benches include] [file join $tree spice]
     file copy [file join $::root benches include lvpairs.tcl] [file join $tree benches include]
+    file copy [file join $::root benches include nodes.tcl] [file join $tree benches include]
     file copy [file join $::cases $rectifier] [file join $tree spice rectifier.sp]
     file copy [file join $::cases $vref] [file join $tree spice vref.sp]
     set failed [catch {exec tclsh [file join $tree benches include lvpairs.tcl] [file join $tree out.inc]} message]

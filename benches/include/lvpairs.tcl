@@ -4,34 +4,23 @@
 # chip instance xdut, .save lines and a .control block that prints the largest voltage seen across every terminal
 # pair of every sg13_lv device over the run, one "lvpair: NAME VOLTS" line per distinct node pair.
 
+source [file join [file dirname [file normalize [info script]]] nodes.tcl]
+
 namespace eval lvpairs {}
 
 # Devices of one subcircuit: list of {instance {d g s b}}
 proc lvpairs::lv_devices {path subckt} {
-    set handle [open $path]
-    set text [string map [list "\n+" " "] [read $handle]]
-    close $handle
-    set inside 0
-    set ports {}
+    set lines [nodes::lines $path $subckt]
     set devices {}
-    foreach line [split $text \n] {
-        set line [regsub {;.*$} $line ""]
-        set words [split [regsub -all {\s+} [string trim $line] " "] " "]
-        if {[string equal -nocase [lindex $words 0] .subckt]} {
-            set inside [string equal [lindex $words 1] $subckt]
-            if {$inside} {
-                set ports [lrange $words 2 end]
-            }
-        } elseif {[string equal -nocase [lindex $words 0] .ends]} {
-            set inside 0
-        } elseif {$inside && [regexp {^sg13_lv_(n|p)mos$} [lindex $words 5]]} {
+    foreach words [lrange $lines 1 end] {
+        if {[regexp {^sg13_lv_(n|p)mos$} [lindex $words 5]]} {
             lappend devices [list [lindex $words 0] [lrange $words 1 4]]
         }
     }
     if {![llength $devices]} {
         error "no sg13_lv device in $subckt of $path"
     }
-    return [list $ports $devices]
+    return [list [lrange [lindex $lines 0] 2 end] $devices]
 }
 
 # Hierarchical name of a node seen inside an instance
