@@ -280,3 +280,39 @@ loop_case pm_inf_phase [list [spoil_last_crossing $peaked 2 inf]]
 loop_case pm_log_nan [list $two_pole] "" {{0.0 2.75} {nan 2.75}}
 loop_case pm_log_inf [list $two_pole] "" {{2.75 } {inf }}
 loop_case pm_no_points {}
+
+# SETTLED NODE VALUES FOR benches/include/preset.tcl
+# The nodes of gen_rectifier.sp and gen_cbias.sp: d1 to d11, a gs ks gr kr of each stage, nbias and pbias.
+# Each node's value is its index in that order over 1000, plus 0.1 at slow_cold and 0.2 at fast_hot.
+proc settled_nodes {} {
+    set names vstor
+    for {set k 1} {$k <= 11} {incr k} { lappend names rect.d$k }
+    for {set k 1} {$k <= 12} {incr k} {
+        foreach node {a gs ks gr kr} { lappend names rect.x$k.$node }
+    }
+    lappend names bias.nbias bias.pbias
+    return $names
+}
+proc settled_data {{spoil {}}} {
+    set lines {}
+    set index 0
+    foreach name [settled_nodes] {
+        foreach {corner offset} {typical 0 slow_cold 0.1 fast_hot 0.2} {
+            set value [expr {$name eq "vstor" ? 2.0 + $offset : $index / 1000.0 + $offset}]
+            lappend lines "$corner $name [format %.6g $value]"
+        }
+        incr index
+    }
+    switch -- $spoil {
+        missing { set lines [lsearch -all -inline -not -glob $lines "fast_hot rect.x12.kr *"] }
+        extra { lappend lines "typical rect.x13.a 0.5" }
+        nan { set lines [lreplace $lines 10 10 "typical rect.d3 nan"] }
+        corner { lappend lines "slow_hot rect.d1 0.1" }
+        twice { lappend lines "typical rect.d1 0.1" }
+    }
+    return "# settled node values for the preset tests\n[join $lines \n]\n"
+}
+write gen_settled.dat [settled_data]
+foreach spoil {missing extra nan corner twice} {
+    write gen_settled_$spoil.dat [settled_data $spoil]
+}
