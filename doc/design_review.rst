@@ -192,8 +192,8 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - DR-38
      - A measurement can print a wrong figure and pass.
      - Serious
-     - pm.tcl refuses nan and inf. Each post command runs in a test on empty, garbled and missing input and must exit non-zero with a message. The lv pair include has known-answer tests.
-     - tests/pm_test.tcl, tests/post_test.tcl, tests/lvpairs_test.tcl. The preset and window generators have no tests yet.
+     - pm.tcl refuses nan and inf. Each post command runs in a test on empty, garbled and missing input and must exit non-zero with a message. The lv pair, preset and window generators have known-answer tests on case netlists.
+     - tests/pm_test.tcl, tests/post_test.tcl, tests/lvpairs_test.tcl, tests/generators_test.tcl.
    * - DR-39
      - A start current that stays on adds to Ic at fast_hot and at high power.
      - Minor
