@@ -1,11 +1,14 @@
 cbias: sink current on nsink with RF on RFIN, storage from a source, TM from its own source
 
 * RFIN through about the chain's source impedance, storage forced, 24 real sinks with their drains at 0.3 V
-.param vrf=0.30 sweep=0 vsweep=0 vtm=0 trf=0.1u
+.param vrf=0.35 sweep=0 vtm=0 trf=0.1u
+* The lowest storage at which the sink current is inside its rows (study/cbias/low_storage.sp): 1.6 V at
+* slow_cold, the corner at 2.0 V, and 1.2 V at the others.
+.param vlow={vdd < 2.2 ? 1.6 : 1.2}
 Vrf rfsrc 0 sin(0 {vrf} 2.4g {trf})
 Rrf rfsrc rfin 1k
 Vrfin rfin rfin_dut 0
-Vstor vstor 0 {sweep > 0.5 ? vsweep : vdd}
+Vstor vstor 0 {sweep > 0.5 ? vlow : vdd}
 Vtm tmsrc 0 {vtm}
 Rtm tmsrc tm 1k
 Ctmpad tm 0 0.5p
@@ -37,88 +40,52 @@ XS22 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 XS23 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 XS24 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 
-* 40 ps is ten points a cycle, enough for the detector's mean level and the power it takes. Only the first
-* case runs long enough to show settling; the others read the level reached after 1.2 us.
-.save i(vdrain) i(vrfin) v(rfin) v(nsink) i(vstor) v(vstor) v(xdut.det) v(xdut.supply)
-.save v(xdut.pbias) v(xdut.nbias) v(xdut.foot) v(xdut.rtop) v(xdut.det_peak)
+.save i(vdrain) i(vrfin) v(rfin) i(vstor) v(vstor) v(xdut.supply) v(xdut.gate_rf) v(xdut.detn)
+.save v(xdut.nnano) v(xdut.nbias) v(xdut.rfoff)
 
 .control
 let tcycle = 1/2.4e9
-set names = ( m14 m14_s0 m14_s1 m14_s2 m14_s3 m20 tm_rf dbm0 )
-let ic_storage_min_na = 1e9
-let ic_storage_max_na = -1e9
-foreach point 1 2 3 4 5 6 7 8
+set names = ( m14 m20 m14_low m20_low tm_rf dbm0 rf_power )
+set stops = ( 6u 3u 4.5u 1u 0.4u 0.5u 0.1u )
+foreach point 1 2 3 4 5 6 7
   alterparam sweep=0
   alterparam vtm=0
-  alterparam vrf=0.30
+  alterparam vrf=0.35
+  alterparam trf=0.1u
   if $point = 2
-    alterparam sweep=1
-    alterparam vsweep=0
+    alterparam vrf=0.17
   end
   if $point = 3
     alterparam sweep=1
-    alterparam vsweep=1.0
   end
   if $point = 4
     alterparam sweep=1
-    alterparam vsweep=2.0
+    alterparam vrf=0.17
   end
   if $point = 5
-    alterparam sweep=1
-    alterparam vsweep=3.0
-  end
-  if $point = 6
-    alterparam vrf=0.16
-  end
-  if $point = 7
     alterparam vtm=2.5
   end
-  if $point = 8
-    alterparam vrf=2.5
+  if $point = 6
+    alterparam vrf=2.0
+  end
+  if $point = 7
+    alterparam trf=0
   end
   reset
-  if $point = 1
-    let t1 = 2.5u
-    tran 40p 2.5u 0 40p
+
+  * 50 ps is eight points a cycle, enough for the detector's mean current. The power case runs at 5 ps,
+  * because gear's own damping at eight points a cycle reads as some 100 nW taken by the coupling capacitor.
+  if $point = 7
+    tran 5p $stops[$point] 0 5p
   else
-    let t1 = 1.2u
-    tran 40p 1.2u 0 40p
+    tran 50p $stops[$point] 0 50p
   end
-  let t0 = t1-0.2u
-  let tp0 = t1-200*tcycle
+  let t1 = $stops[$point]
+  let t0 = t1-0.1u
 
-  * SINK CURRENT
-  let icn = -i(vdrain)/24*1e9
-  let ic_na = -1e9
-  meas tran ic_na avg icn from=$&t0 to=$&t1
-  if ic_na < -1e8
-    echo "cbias: no sink current measured in case $names[$point]"
-    quit 1
-  end
-  if $point > 1
-    if $point < 6
-      if ic_na < ic_storage_min_na
-        let ic_storage_min_na = ic_na
-      end
-      if ic_na > ic_storage_max_na
-        let ic_storage_max_na = ic_na
-      end
-    end
-  end
-  echo "$names[$point]_ic_na = $&ic_na"
-
-  * SETTLING AND RF POWER AT -14 DBM
-  if $point = 1
-    let ic_final = ic_na
-    let settle_us = 99
-    if ic_final > 0.1
-      let tlast = -1
-      meas tran tlast when icn=$&ic_final*0.9 cross=last
-      if tlast > 0
-        let settle_us = (tlast-0.1u)*1e6
-      end
-    end
-    echo "settle_us = $&settle_us"
+  * RF POWER
+  if $point = 7
+    let tp0 = t1-50*tcycle
     let prf = v(rfin)*i(vrfin)
     let prf_nw = -1e9
     meas tran prf_nw avg prf from=$&tp0 to=$&t1
@@ -129,31 +96,52 @@ foreach point 1 2 3 4 5 6 7 8
     let prf_nw = prf_nw*1e9
     echo "rf_power_nw = $&prf_nw"
   end
+  if $point = 7
+    continue
+  end
+
+  * SINK CURRENT
+  let icn = -i(vdrain)/24*1e9
+  let ic_na = -1e9
+  meas tran ic_na avg icn from=$&t0 to=$&t1
+  if ic_na < -1e8
+    echo "cbias: no sink current measured in case $names[$point]"
+    quit 1
+  end
+  echo "$names[$point]_ic_na = $&ic_na"
+
+  * SETTLING AT -14 DBM
+  if $point = 1
+    let ic_final = ic_na
+    let settle_us = 99
+    if ic_final > 0.1
+      let band = abs(icn-ic_final)-0.1*ic_final
+      let tlast = -1
+      meas tran tlast when band=0 cross=last
+      if tlast > 0
+        let settle_us = (tlast-0.1u)*1e6
+      end
+    end
+    echo "settle_us = $&settle_us"
+  end
 
   * DEVICE STRESS AT 0 DBM
-  if $point = 8
+  * The detector's gate is the only node that swings beyond the rails; every other hv pair sees at most
+  * storage. The block has no sg13_lv device.
+  if $point = 6
     let hv_pair_max_v = 0
-    foreach pair 1 2 3 4 5 6 7
+    foreach pair 1 2 3 4
       if $pair = 1
-        let stress = abs(v(vstor)-v(nsink))
+        let stress = abs(v(vstor))
       end
       if $pair = 2
-        let stress = abs(v(xdut.supply)-v(xdut.pbias))
+        let stress = abs(v(xdut.gate_rf))
       end
       if $pair = 3
-        let stress = abs(v(xdut.pbias)-v(xdut.nbias))
+        let stress = abs(v(xdut.gate_rf)-v(xdut.detn))
       end
       if $pair = 4
-        let stress = abs(v(xdut.pbias)-v(xdut.rtop))
-      end
-      if $pair = 5
-        let stress = abs(v(xdut.supply)-v(xdut.nbias))
-      end
-      if $pair = 6
-        let stress = abs(v(xdut.det))
-      end
-      if $pair = 7
-        let stress = abs(v(vstor))
+        let stress = abs(v(xdut.gate_rf)-v(xdut.nnano))
       end
       let smax = -1
       meas tran smax max stress from=0 to=$&t1
@@ -166,40 +154,7 @@ foreach point 1 2 3 4 5 6 7 8
       end
     end
     echo "hv_pair_max_v = $&hv_pair_max_v"
-    let lv_pair_max_v = 0
-    foreach pair 1 2 3 4
-      if $pair = 1
-        let stress = abs(v(xdut.det)-v(xdut.foot))
-      end
-      if $pair = 2
-        let stress = abs(v(xdut.det))
-      end
-      if $pair = 3
-        let stress = abs(v(xdut.nbias))
-      end
-      if $pair = 4
-        let stress = abs(v(nsink))
-      end
-      let smax = -1
-      meas tran smax max stress from=0 to=$&t1
-      if smax < 0
-        echo "cbias: stress not measured"
-        quit 1
-      end
-      if smax > lv_pair_max_v
-        let lv_pair_max_v = smax
-      end
-    end
-    echo "lv_pair_max_v = $&lv_pair_max_v"
-    let stress = v(xdut.det_peak)-v(rfin)
-    let schottky_reverse_max_v = -1
-    meas tran schottky_reverse_max_v max stress from=0 to=$&t1
-    echo "schottky_reverse_max_v = $&schottky_reverse_max_v"
   end
 end
-
-* STORAGE SWEEP AT -14 DBM
-echo "ic_storage_min_na = $&ic_storage_min_na"
-echo "ic_storage_max_na = $&ic_storage_max_na"
 .endc
 .end

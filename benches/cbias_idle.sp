@@ -1,6 +1,7 @@
 cbias_idle: storage current and sink current of cbias without RF, TM low and TM high
 
-* Storage rises from 0 V with no RF, so the reference stays in its zero state as it would in use.
+* Storage rises from 0 V with no RF, as it would in use. The nano bias starts on the ramp and takes some
+* hundreds of microseconds to settle through its 60 Mohm and 0.6 pF, so the current is read from 1.8 ms on.
 .param vtm=0
 Vstor vstor 0 pwl(0 0 10u {vdd})
 Vtm tmsrc 0 {vtm}
@@ -35,7 +36,7 @@ XS22 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 XS23 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 XS24 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 
-.tran 100n 160u
+.tran 200n 2m
 .save i(vdrain) i(vstor) v(nsink)
 
 .control
@@ -53,10 +54,10 @@ foreach point 1 2
   let ic_late = -1e9
   let is_early = -1e9
   let is_late = -1e9
-  meas tran ic_early avg icn from=140u to=150u
-  meas tran ic_late avg icn from=150u to=160u
-  meas tran is_early avg istor from=140u to=150u
-  meas tran is_late avg istor from=150u to=160u
+  meas tran ic_early avg icn from=1.8m to=1.9m
+  meas tran ic_late avg icn from=1.9m to=2m
+  meas tran is_early avg istor from=1.8m to=1.9m
+  meas tran is_late avg istor from=1.9m to=2m
   if is_late < -1e8
     echo "cbias_idle: no storage current measured"
     quit 1
