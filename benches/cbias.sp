@@ -40,8 +40,8 @@ XS22 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 XS23 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 XS24 drain nsink 0 0 sg13_hv_nmos w=1u l=2u
 
-.save i(vdrain) i(vrfin) v(rfin) i(vstor) v(vstor) v(xdut.supply) v(xdut.gate_rf) v(xdut.detn)
-.save v(xdut.nnano) v(xdut.nbias) v(xdut.rfoff)
+.save i(vdrain) i(vrfin) v(rfin) i(vstor) v(vstor) v(xdut.supply) v(xdut.gate_rf) v(xdut.md_drain)
+.save v(xdut.nnano) v(xdut.nlift) v(xdut.nbias) v(xdut.rfoff)
 
 .control
 let tcycle = 1/2.4e9
@@ -126,11 +126,11 @@ foreach point 1 2 3 4 5 6 7
   end
 
   * DEVICE STRESS AT 0 DBM
-  * The detector's gate is the only node that swings beyond the rails; every other hv pair sees at most
-  * storage. The block has no sg13_lv device.
+  * The detector's gate is the only node that swings beyond the rails, so its pairs with the nodes of
+  * XMD and XMNF are read beside storage. The block has no sg13_lv device.
   if $point = 6
     let hv_pair_max_v = 0
-    foreach pair 1 2 3 4
+    foreach pair 1 2 3 4 5
       if $pair = 1
         let stress = abs(v(vstor))
       end
@@ -138,10 +138,13 @@ foreach point 1 2 3 4 5 6 7
         let stress = abs(v(xdut.gate_rf))
       end
       if $pair = 3
-        let stress = abs(v(xdut.gate_rf)-v(xdut.detn))
+        let stress = abs(v(xdut.gate_rf)-v(xdut.md_drain))
       end
       if $pair = 4
         let stress = abs(v(xdut.gate_rf)-v(xdut.nnano))
+      end
+      if $pair = 5
+        let stress = abs(v(xdut.gate_rf)-v(xdut.nlift))
       end
       let smax = -1
       meas tran smax max stress from=0 to=$&t1

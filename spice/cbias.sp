@@ -27,7 +27,8 @@ XMNI pnano wake vss vss sg13_hv_nmos w=0.5u l=5u              ; long, limits the
 XCc rfin gate_rf cap_cmim w=1.6u l=1.6u                       ; about 4 fF of RFIN load
 XCg gate_rf vss cap_cmim w=1.2u l=1.2u                        ; 2.4 fF, 0.6 of the RF on the gate keeps it under 3 V at 0 dBm
 XMNF nnano nlift gate_rf vss sg13_hv_nmos w=0.3u l=0.45u       ; copy of XMNL, about Ib/Ut of conductance at the gate
-XMD detn gate_rf vss vss sg13_hv_nmos w=0.3u l=1u             ; 0.3 of XMN1n, l=1u for little DIBL and gate loss
+XMD md_drain gate_rf vss vss sg13_hv_nmos w=0.3u l=1u         ; 0.3 of XMN1n, l=1u for little DIBL and gate loss
+XMDC detn supply md_drain vss sg13_hv_nmos w=0.5u l=0.5u       ; cascode, keeps XMD's drain a Vgs below storage while its gate swings below VSS
 XMPU1 detn pnano supply supply sg13_hv_pmos w=0.5u l=5u       ; Ib pull-up
 XMPU2 hyst pnano supply supply sg13_hv_pmos w=0.5u l=10u      ; Ib/2 more while RF is absent
 XMPH detn rfon hyst supply sg13_hv_pmos w=0.5u l=0.5u         ; hysteresis, trips at 5 and releases at 3.3 times the idle current
