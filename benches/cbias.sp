@@ -2,8 +2,8 @@ cbias: sink current on nsink with RF on RFIN, storage from a source, TM from its
 
 * RFIN through about the chain's source impedance, storage forced, 24 real sinks with their drains at 0.3 V
 .param vrf=0.35 sweep=0 vtm=0 trf=0.1u
-* The lowest storage at which the sink current is inside its rows (study/cbias/low_storage.sp): 1.6 V at
-* slow_cold, the corner at 2.0 V, and 1.2 V at the others.
+* Storage of the low cases, near the lowest levels of study/cbias/low_storage.sp: 1.6 V at slow_cold, the
+* corner at 2.0 V, and 1.2 V at the others.
 .param vlow={vdd < 2.2 ? 1.6 : 1.2}
 Vrf rfsrc 0 sin(0 {vrf} 2.4g {trf})
 Rrf rfsrc rfin 1k
