@@ -197,8 +197,8 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - DR-39
      - A start current that stays on adds to Ic at fast_hot and at high power.
      - Minor
-     - Not built. cbias has no start path yet (doc/failures/cbias_start.md).
-     - None yet. The cbias bench prints the sink current at -14 and 0 dBm.
+     - cbias's reference is released and kicked by its RF detector, and the kick device is turned off by a copy of the reference's own current once it runs (doc/cbias.md). The start of the chain from empty storage is open (DR-42).
+     - The cbias rows at -14 dBm and the sink current at 0 dBm printed by the cbias bench (19.8, 4.1 and 25.7 nA at typical, slow_cold and fast_hot against 8.0, 4.8 and 15.5 nA at -14 dBm).
    * - DR-42
      - An uncompensated chain cannot start itself.
      - Serious
@@ -227,8 +227,8 @@ finding below was worked as a concrete case. A second review of the plan later a
    * - DR-47
      - A reference that spreads only two times leaves fast_hot 45 mV low.
      - Serious
-     - cbias's core is a beta multiplier in moderate inversion, which spreads about three times (13.4, 8.4 and 25.9 nA at typical, slow_cold and fast_hot once started, doc/cbias.md).
-     - The cbias rows, a minimum and a maximum sink current per corner (cbias bench).
+     - cbias's core is a beta multiplier in moderate inversion, which spreads about three times. With the two-device replica the stage study asks for about 9, 4.5 and 18 nA at typical, slow_cold and fast_hot, and cbias gives 8.0, 4.8 and 15.5 nA per sink at -14 dBm (doc/cbias.md).
+     - The cbias rows, a minimum (0.7 times) and a maximum (2 times the stage study's current) per corner (cbias bench).
    * - DR-48
      - The shunt replica's well belongs on d(k), not on a(k).
      - Minor
