@@ -2,28 +2,12 @@
 # The generators read spice/ beside their own folder, so copies run in a scratch tree whose rectifier.sp and
 # cbias.sp are the case netlists gen_rectifier.sp and gen_cbias.sp.
 proc generator_output {name script arguments} {
-    set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] maple_wick_${name}_[pid]]
-    file delete -force $tree
-    file mkdir [file join $tree benches include] [file join $tree spice]
+    set copies {}
     foreach file {preset.tcl windows.tcl nodes.tcl} {
-        file copy [file join $::root benches include $file] [file join $tree benches include]
+        lappend copies [file join $::root benches include $file] benches/include
     }
-    file copy [file join $::cases gen_rectifier.sp] [file join $tree spice rectifier.sp]
-    file copy [file join $::cases gen_cbias.sp] [file join $tree spice cbias.sp]
-    set command [list tclsh [file join $tree benches include $script]]
-    foreach argument $arguments {
-        lappend command [string map [list @CASES@ $::cases @TREE@ $tree] $argument]
-    }
-    lappend command [file join $tree out.inc]
-    set failed [catch {exec {*}$command} message]
-    if {!$failed} {
-        set handle [open [file join $tree out.inc]]
-        set text [read $handle]
-        close $handle
-    }
-    file delete -force $tree
-    if {$failed} { error "$script failed: $message" }
-    return [split [string trimright $text \n] \n]
+    lappend copies [file join $::cases gen_rectifier.sp] spice/rectifier.sp [file join $::cases gen_cbias.sp] spice/cbias.sp
+    return [generated_lines $name $copies $script $arguments]
 }
 
 proc has_line {lines line} {

@@ -22,22 +22,10 @@ expect_error lvpairs_no_subckt {lvpairs::pairs $case missing x1 {a b}} {no subci
 # The generator reads spice/ beside its own folder, so a copy of it runs in a scratch tree whose
 # rectifier.sp and vref.sp are case netlists.
 proc generated_include {name rectifier vref} {
-    set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] maple_wick_${name}_[pid]]
-    file delete -force $tree
-    file mkdir [file join $tree benches include] [file join $tree spice]
-    file copy [file join $::root benches include lvpairs.tcl] [file join $tree benches include]
-    file copy [file join $::root benches include nodes.tcl] [file join $tree benches include]
-    file copy [file join $::cases $rectifier] [file join $tree spice rectifier.sp]
-    file copy [file join $::cases $vref] [file join $tree spice vref.sp]
-    set failed [catch {exec tclsh [file join $tree benches include lvpairs.tcl] [file join $tree out.inc]} message]
-    if {!$failed} {
-        set handle [open [file join $tree out.inc]]
-        set text [read $handle]
-        close $handle
-    }
-    file delete -force $tree
-    if {$failed} { error "lvpairs.tcl failed: $message" }
-    return [split [string trimright $text \n] \n]
+    set include [file join $::root benches include]
+    return [generated_lines $name [list [file join $include lvpairs.tcl] benches/include \
+        [file join $include nodes.tcl] benches/include [file join $::cases $rectifier] spice/rectifier.sp \
+        [file join $::cases $vref] spice/vref.sp] lvpairs.tcl {}]
 }
 
 # The let and echo lines of one pair

@@ -68,6 +68,30 @@ proc expect_error {name body pattern} {
     report $name [regexp -- $pattern $value] "error '$value' does not match '$pattern'"
 }
 
+# Runs a generator of benches/include in a scratch tree, because the generators read spice/ beside their own
+# folder. COPIES pairs a project or case file with its place in the tree. Returns the lines of OUT.
+proc generated_lines {name copies script arguments} {
+    set tree [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] maple_wick_${name}_[pid]]
+    file delete -force $tree
+    file mkdir [file join $tree benches include] [file join $tree spice]
+    foreach {source place} $copies {
+        file copy $source [file join $tree $place]
+    }
+    set command [list tclsh [file join $tree benches include $script]]
+    foreach argument $arguments {
+        lappend command [string map [list @CASES@ $::cases @TREE@ $tree] $argument]
+    }
+    set failed [catch {exec {*}$command [file join $tree out.inc]} message]
+    if {!$failed} {
+        set handle [open [file join $tree out.inc]]
+        set text [read $handle]
+        close $handle
+    }
+    file delete -force $tree
+    if {$failed} { error "$script failed: $message" }
+    return [split [string trimright $text \n] \n]
+}
+
 foreach file [lsort [glob -directory $here *_test.tcl]] {
     source $file
 }
