@@ -27,6 +27,12 @@ Vtm tm 0 0
 
 .control
 run
+* a run that stopped early has no figure
+let tlast = time[length(time)-1]
+if tlast < 9.99m
+  echo "leakage: the run stopped at $&tlast s"
+  quit 1
+end
 let ileak = i(vrect)
 meas tran ileak_early avg ileak from=9.6m to=9.8m
 meas tran ileak_late avg ileak from=9.8m to=10m
