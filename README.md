@@ -69,7 +69,9 @@ delay (doc/failures/iref_start_edge.md).
 The pg_load_shunt row is printed only. With 10 kohm from PG to VSS the limiter's PG-gated level clamp turns the
 shunt on well below its level (doc/failures/pg_pad_load.md).
 
-The single-stage results are in doc/rectifier_stage.md, and the design review table is doc/design_review.rst.
+The single-stage study of the present rectifier is doc/stage_study.md (doc/rectifier_stage.md is the first
+cut's), the long chain runs behind the presets are in doc/chain_settle.md, cbias is described in doc/cbias.md,
+and the design review table is doc/design_review.rst.
 
 
 ## Use
