@@ -16,49 +16,52 @@ maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for battery
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) with the kit's models, in the `.ci/run` of
-revision a5e7d9d from a fresh clone (`signoff run signoff/maple_wick.toml`, all three corners), except the
-harvest, limiter_clamp and lv_stress rows, which come from the `.ci/run` of revision 6f558e9 on their present
-benches. Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet) with the kit's models. Rows marked CI come
+from the `.ci/run` of revision 6335769 from a fresh clone (`signoff run signoff/maple_wick.toml`, all three
+corners). The PMU rows that no change of this revision touches still quote the `.ci/run` of revision a5e7d9d.
+Rows that are not met stand in signoff/pending with their reasons.
 
-| Row | Figure | Limit | typical | slow_cold | fast_hot | Bench |
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Bench, run |
 |---|---|---|---|---|---|---|
-| pce_m14dbm | PCE at -14 dBm | at least 12% | 8.6 / 9.7%, no figure (lower preset drifts) | 2.8 / 4.8% | 6.0 / 5.6% | pce_m14 |
-| (printed) | power at RFIN / network loss, -14 dBm | | 13.3 / 26.2 uW, 16.6 / 22.6 uW | 6.2 / 32.1 uW, 8.6 / 30.1 uW | 20.8 / 15.2 uW, 21.2 / 14.6 uW | pce_m14 |
-| vstor_m20dbm | storage at -20 dBm | at least 0.8 V | 0.31 / 0.43 V | 0.13 / 0.18 V | 0.55 / 0.58 V | vstor_m20 |
-| rect_leakage | reverse current, 2.5 V, 70 C, every node settled | at most 30 nA | 1.29 nA | 0.126 nA | 9.09 nA | leakage |
-| harvest_typical | PG/storage at the end | at least 0.9 | 0.9999 (from 1.767 V, storage 1.663 V, 6.92% on VOUT) | | | harvest |
-| harvest | PG/storage at the end | at least 0.9 | 0.9999 | 0 (from 1.777 V, storage falls to 1.661 V) | 0 (from 1.737 V, storage falls to 1.577 V) | harvest |
-| (printed) | power at RFIN / network loss, harvest | | 16.8 / 22.4 uW | 6.5 / 32.0 uW | 20.5 / 15.7 uW | harvest |
-| limiter_clamp | highest storage, 0 dBm on 2.7 V with PG high, then from empty storage | at most 3.0 V | 3.052 V | 3.137 V | 2.942 V | limiter |
-| lv_stress | largest sg13_lv terminal pair, same runs | at most 1.5 V | 1.075 V | 1.161 V | 0.973 V | limiter |
-| quiescent | current at 2.5 V, 27 C | at most 300 nA | 131 nA | | | quiescent |
-| limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak |
-| limiter_pm | worst phase margin | at least 45 deg | 41.6 deg (1 uA, 10 uF) | 39.5 deg (1 uA, 10 uF) | 44.9 deg (300 uA, 10 uF) | limiter_loop |
-| pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.788 V | 1.802 V | 1.752 V | pgood |
-| pg_hyst | PG hysteresis | at least 0.1 V | 0.176 V | 0.187 V | 0.164 V | pgood |
-| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.751 to 1.814 V | 1.766 to 1.829 V | 1.715 to 1.779 V | pgood |
-| pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.175 V | 0.185 V | 0.162 V | pgood |
-| startup_pg_low | highest PG below 1.65 V | at most 0.3 V | 0.8 mV | 0.9 mV | 1.5 mV | startup |
-| (printed) | storage where the iref core starts, 10 us ramp | | 1.09 V | 1.18 V | 1.07 V | startup |
-| startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup |
-| startup_tm_release | PG/storage after TM falls | at least 0.9 | 1.0 | 1.0 | 1.0 | tm_release |
-| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.091 nA | 0.023 nA | 0.439 nA | tm_leak |
-| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | 1.0 uV | 0.5 uV | 1.4 uV | pg_hold |
-| divider_edge_min | lowest tap share of a storage step | at least 0.75 | 0.838 | 0.849 | 0.822 | divider_step |
-| divider_edge_max | highest tap share of a storage step | at most 1.25 | 0.978 | 0.954 | 0.995 | divider_step |
-| iref_edge_start | iref start node during fast storage edges | at most 0.3 V | 0.122 V | 0.123 V | 0.120 V | iref_edge |
-| iref_edge_ready | ready/storage during the same edges | at least 0.95 | 0.996 | 0.996 | 0.997 | iref_edge |
-| pg_load_shunt (stretch) | limiter shunt below 2.55 V, 10 kohm on PG | at most 10 uA | 3.3 mA | 2.9 uA | 8.8 mA | pg_load |
+| pce_m14dbm | PCE at -14 dBm | at least 12% | no figure: storage still rises 23.8 mV/us (8.5% in the last 0.5 us) | no figure: 28.8 mV/us (9.3%) | no figure: 42.8 mV/us (10.9%) | pce_m14, CI |
+| (printed) | power at RFIN / network loss / sinks, -14 dBm, last window | | 18.8 / 16.4 / 0.07 uW | 18.2 / 13.7 / 0.05 uW | 23.1 / 15.4 / 0.29 uW | pce_m14, CI |
+| vstor_m20dbm | storage at -20 dBm | at least 0.8 V | no figure: 0.336 V, s12 drifts -4.1 mV/us | no figure: 0.471 V | no figure: 0.139 V | vstor_m20, CI |
+| rect_leakage | reverse current, 2.5 V, 70 C, every node settled | at most 30 nA | 1.17 nA | 1.20 nA | 3.86 nA | leakage, CI |
+| start_m14 | highest storage within 2 us from every node at 0 V, -14 dBm | at least 1.0 V | 0.218 V | 0.010 V | 0.936 V | start, CI |
+| cbias Ic rows | sink current per sink at -14 dBm, storage at the corner's level | 6.3 to 18 / 3.15 to 9 / 12.6 to 36 nA | 8.01 nA | 4.85 nA | 15.54 nA | cbias, CI |
+| cbias_settle | RF arriving to Ic within 10% | at most 10 us | 3.27 us | 4.26 us | 2.56 us | cbias, CI |
+| cbias_norf_storage | cbias's storage current without RF, 2.5 V, 70 C | at most 2 nA | 0.87 nA | 0.69 nA | 1.19 nA | cbias_idle, CI |
+| harvest_typical, harvest | PG/storage at the end | at least 0.9 | 0 (from 1.767 V, storage 1.768 V at 4 us, 7.8% on VOUT) | 0 (from 1.777 V, storage 1.793 V at 4 us) | 0 (from 1.737 V, storage 1.762 V at 4 us) | harvest, CI |
+| limiter_clamp | highest storage, 0 dBm on 2.7 V with PG high, then from empty storage | at most 3.0 V | 3.046 V | 3.135 V | 2.937 V | limiter, CI |
+| lv_stress | largest sg13_lv terminal pair, same runs | at most 1.5 V | 1.200 V | 1.352 V | 1.078 V | limiter, CI |
+| quiescent | current at 2.5 V, 27 C | at most 300 nA | 132.5 nA | | | quiescent, CI |
+| tm_leak | test-mode current, 2.5 V, 70 C | at most 2 nA | 0.093 nA | 0.024 nA | 0.445 nA | tm_leak, CI |
+| limiter_leak | limiter current, 2.5 V, 70 C | at most 20 nA | 7.3 nA | 6.1 nA | 13.0 nA | limiter_leak, a5e7d9d |
+| limiter_pm | worst phase margin | at least 45 deg | 41.6 deg (1 uA, 10 uF) | 39.5 deg (1 uA, 10 uF) | 44.9 deg (300 uA, 10 uF) | limiter_loop, a5e7d9d |
+| pg_rise | PG rising threshold | 1.65 to 1.95 V | 1.788 V | 1.802 V | 1.752 V | pgood, a5e7d9d |
+| pg_hyst | PG hysteresis | at least 0.1 V | 0.176 V | 0.187 V | 0.164 V | pgood, a5e7d9d |
+| pg_rise_mc | 20 mismatch samples | 1.65 to 1.95 V | 1.751 to 1.814 V | 1.766 to 1.829 V | 1.715 to 1.779 V | pgood, a5e7d9d |
+| pg_hyst_mc | 20 mismatch samples | at least 0.1 V | 0.175 V | 0.185 V | 0.162 V | pgood, a5e7d9d |
+| startup_pg_low | highest PG below 1.65 V | at most 0.3 V | 0.8 mV | 0.9 mV | 1.5 mV | startup, a5e7d9d |
+| startup_pg_high | PG/storage after the ramps | at least 0.9 | 1.0 | 1.0 | 1.0 | startup, a5e7d9d |
+| startup_tm_release | PG/storage after TM falls | at least 0.9 | 1.0 | 1.0 | 1.0 | tm_release, a5e7d9d |
+| pg_hold_tm, pg_hold_ramp | PG held at 1.72 V | at most 0.3 V | 1.0 uV | 0.5 uV | 1.4 uV | pg_hold, a5e7d9d |
+| divider_edge_min | lowest tap share of a storage step | at least 0.75 | 0.838 | 0.849 | 0.822 | divider_step, a5e7d9d |
+| divider_edge_max | highest tap share of a storage step | at most 1.25 | 0.978 | 0.954 | 0.995 | divider_step, a5e7d9d |
+| iref_edge_start | iref start node during fast storage edges | at most 0.3 V | 0.122 V | 0.123 V | 0.120 V | iref_edge, a5e7d9d |
+| iref_edge_ready | ready/storage during the same edges | at least 0.95 | 0.996 | 0.996 | 0.997 | iref_edge, a5e7d9d |
+| pg_load_shunt (stretch) | limiter shunt below 2.55 V, 10 kohm on PG | at most 10 uA | 3.3 mA | 2.9 uA | 8.8 mA | pg_load, a5e7d9d |
 
-Two figures in a cell are the lower and the upper gate preset of the efficiency benches. The efficiency benches
-give no PCE, because the lower preset of every corner still drifts more than 1 mV/us at the end of the 5 us run.
-The printed power at RFIN and network loss are read over the last window, and doc/step_check.md shows that the
-split between the two moves by about 10% with the step while PCE does not. The harvest bench starts 5 mV below each corner's own
-rising threshold, estimated from vref and the tap_pg ratio at the preset (1.767, 1.777 and 1.737 V at typical,
-slow_cold and fast_hot). At typical PG is high for the last 2.2 us of the 8 us run. The model is not built, so model_pce has
-no figure. The quiescent figure is the whole chip's current from storage at 2.5 V with no RF and VOUT unloaded,
-the rectifier's reverse current included. All twelve limiter_loop runs now reach their end.
+The efficiency benches give no PCE, because the committed preset comes from a single 8 us round of
+`make settle` in which cbias started from estimated nodes, and storage is still rising at the end of the
+1.5 us run (doc/chain_settle.md). The percentages in brackets are the last window's load power over the
+available power, printed for the record and not a figure of the row. The longer runs with an ideal sink
+current ended at 10.6, 11.0 and 12.3% and still falling, because the bottom four or five stages lose their
+compensation and their DC steps (doc/chain_settle.md, pending bottom_stage_pull). At -20 dBm cbias's detector
+does not fire, the sinks stay off and storage stays near 0.14 to 0.47 V. The start row fails because every
+gate of an empty chain needs its hold node below VSS (doc/failures/chain_start_empty.md). The model is not
+built, so model_pce has no figure. The quiescent figure is the whole chip's current from storage at 2.5 V with
+no RF and VOUT unloaded, the rectifier's reverse current and cbias's nano bias included.
 
 The pgood block carries a 50 pF reservoir on storage, so that PG's own 5 pF edge does not pull a bare storage
 pad below the falling threshold (doc/failures/pg_edge_storage_dip.md). The TM pull-down is a long sg13_hv NMOS
@@ -135,24 +138,27 @@ Run the tests (the Tcl measurement tests, then `signoff run` on every configurat
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. The whole `.ci/run` of revision 6f558e9, from a fresh
-clone with an empty HOME, took 5741 s (96 minutes) on 8 cores, ended SIGNOFF OPEN and used 484 CPU-minutes
-(user and system time of the whole run). CI aims at 30 minutes on 8 cores and 200 CPU-minutes, so a 2-core
-machine would need about four hours and the RF benches must shrink. doc/step_check.md shows that the
-integration settings cannot give that time back without losing accuracy. The time of each bench below is the wall clock of its runs in that CI,
-summed, so the RF runs count the time they waited for a core.
+`.ci/run` installs what is missing, calls `make test` and prints the user and system time of the whole run.
+The `.ci/run` of revision 6335769, from a fresh clone with an empty HOME and a copy of the shared folder beside it,
+took 2553 s (43 minutes) on 8 cores, ended SIGNOFF OPEN (29 of 37 spec items passed, every failure on the
+pending list) and used 304 CPU-minutes (user and system time from `time`; the script's own CPU line read zero
+in that run and was mended after it). That is over the 200 CPU-minutes that CI may use, so a 2-core machine
+would need about two and a half hours. The chain runs at about 200 CPU-s per simulated microsecond (418 s for
+2.1 us of pce_m14 at typical, one run alone), the chip with the PMU at about 7 minutes per microsecond when the
+machine is full. The minutes below are the wall clock of each bench's runs in that CI with eight runs sharing
+eight cores, so they are close to CPU time.
 
-| Bench | Runs | Minutes, all runs | Minutes, longest run |
+| Bench | Runs | Minutes, longest run | Why |
 |---|---|---|---|
-| harvest | 3 | 180 | 60 |
-| pce_m14 | 3 | 114 | 39 |
-| vstor_m20 | 3 | 106 | 36 |
-| limiter | 3 | 61 | 21 |
-| pgood | 63 | 11 | under 1 |
-| startup | 6 | 2 | under 1 |
-| limiter_loop | 12 | 2 | under 1 |
-| tm_release | 3 | 1 | under 1 |
-| divider_step, pg_load, limiter_leak, pg_hold, iref_edge, leakage, tm_leak, quiescent | 22 | under 1 each | under 1 |
+| harvest | 3 | about 35 | 4 us of the chip, PG never rose, so no run stopped early |
+| limiter | 3 | about 25 | 2.6 us of the chip at 0 dBm |
+| start | 3 | about 10 | 2 us of the rectifier and cbias from empty storage |
+| pce_m14, vstor_m20 | 6 | about 8 | 1.5 us of the rectifier and cbias |
+| cbias | 3 | about 5 | RF cases of cbias alone with 24 sinks |
+| pgood and the other PMU benches, leakage, cbias_idle | about 100 | under 2 each | no RF |
+
+The harvest and limiter benches are the ones to shorten. harvest ends at its event once the chain holds its
+level, and the limiter's cases move to the power-management run fed by the rectifier's characteristic.
 
 ## Tools
 
