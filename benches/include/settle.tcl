@@ -73,21 +73,27 @@ proc settle::write_data {path lines power} {
     close $handle
 }
 
+# the settled lines of DATA, read by preset::read_data, leaving out the corners in SKIP
+proc settle::data_lines {data {skip {}}} {
+    set lines {}
+    if {[file exists $data]} {
+        dict for {name values} [preset::read_data $data] {
+            dict for {corner value} $values {
+                if {$corner ni $skip} { lappend lines "$corner $name [format %.6g $value]" }
+            }
+        }
+    }
+    return $lines
+}
+
 # keep the settled value of every node the circuit still has, estimate the nodes it gained
 proc settle::complete {data power} {
-    variable storage
-    set corners {typical slow_cold fast_hot}
     set found [dict create]
-    if {[file exists $data]} {
-        set handle [open $data]
-        foreach line [split [read $handle] \n] {
-            if {$line eq "" || [string index $line 0] eq "#"} { continue }
-            dict set found [lindex $line 0] [lindex $line 1] [lindex $line 2]
-        }
-        close $handle
+    foreach line [data_lines $data] {
+        dict set found [lindex $line 0] [lindex $line 1] [lindex $line 2]
     }
     set lines {}
-    foreach line [estimate $power $corners] {
+    foreach line [estimate $power {typical slow_cold fast_hot}] {
         lassign $line corner name value
         if {[dict exists $found $corner $name]} {
             set value [dict get $found $corner $name]
@@ -152,13 +158,7 @@ proc settle::run {power corners} {
         if {$status} { puts "settle: signoff sim ended with: $message" }
 
         # keep the other corners' lines, replace those of every corner that ran
-        set handle [open $data]
-        set kept {}
-        foreach line [split [read $handle] \n] {
-            if {$line eq "" || [string index $line 0] eq "#"} { continue }
-            if {[lindex $line 0] ni $open} { lappend kept $line }
-        }
-        close $handle
+        set kept [data_lines $data $open]
         set still {}
         foreach corner $open {
             set logs [glob -nocomplain $out/spec/settle_$bench/${corner}*/run.log]
