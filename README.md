@@ -1,6 +1,6 @@
 # maple-wick
 
-maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for batteryless smart-building sensors. A 12-stage Dickson rectifier of sg13_lv PMOS with adaptive threshold compensation turns RF power from a 50 ohm antenna into charge on the storage pad. Each main gate's compensation is set by a minimum replica of the main device carrying a sink current that cbias mirrors from one reference while RF is present. A small power-management section on the storage node reports power-good, clamps the storage node below 3.0 V and lets a tester isolate the rectifier. The front end has no clocked logic and no trim.
+maple-wick is a 2.4 GHz RF energy-harvesting front end on IHP SG13G2 for batteryless smart-building sensors. A 12-stage Dickson rectifier of sg13_lv PMOS with adaptive threshold compensation turns RF power from a 50 ohm antenna into charge on the storage pad. Each main gate's compensation is set by a minimum replica of the main device carrying a sink current that cbias mirrors from one reference while RF is present. A small power-management section on the storage node reports power-good, has a shunt limiter meant to hold the storage node below 3.0 V (limiter_clamp, still missed at 0 dBm) and lets a tester isolate the rectifier. The front end has no clocked logic and no trim.
 
 ```
  antenna  50 ohm   T network (off chip)              chip
@@ -23,9 +23,9 @@ Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Bench, run |
 |---|---|---|---|---|---|---|
-| pce_m14dbm | PCE at -14 dBm | at least 12% | no figure: storage still rises 23.8 mV/us (8.5% in the last 0.5 us) | no figure: 28.8 mV/us (9.3%) | no figure: 42.8 mV/us (10.9%) | pce_m14, CI |
+| pce_m14dbm | PCE at -14 dBm | at least 12% | missed, not settled: storage still rises 23.8 mV/us (8.5% in the last 0.5 us) | missed, not settled: storage still rises 28.8 mV/us (9.3% in the last 0.5 us) | missed, not settled: storage still rises 42.8 mV/us (10.9% in the last 0.5 us) | pce_m14, CI |
 | (printed) | power at RFIN / network loss / sinks, -14 dBm, last window | | 18.8 / 16.4 / 0.07 uW | 18.2 / 13.7 / 0.05 uW | 23.1 / 15.4 / 0.29 uW | pce_m14, CI |
-| vstor_m20dbm | storage at -20 dBm | at least 0.8 V | no figure: 0.336 V, s12 drifts -4.1 mV/us | no figure: 0.471 V | no figure: 0.139 V | vstor_m20, CI |
+| vstor_m20dbm | storage at -20 dBm | at least 0.8 V | missed, not settled: 0.336 V, s12 drifts -4.1 mV/us | missed, not settled: 0.471 V | missed, not settled: 0.139 V | vstor_m20, CI |
 | rect_leakage | reverse current, 2.5 V, 70 C, every node settled | at most 30 nA | 1.17 nA | 1.20 nA | 3.86 nA | leakage, CI |
 | start_m14 | highest storage within 2 us from every node at 0 V, -14 dBm | at least 1.0 V | 0.218 V | 0.010 V | 0.936 V | start, CI |
 | cbias Ic rows | sink current per sink at -14 dBm, storage at the corner's level | 6.3 to 18 / 3.15 to 9 / 12.6 to 36 nA | 8.01 nA | 4.85 nA | 15.54 nA | cbias, CI |
@@ -52,9 +52,9 @@ Rows that are not met stand in signoff/pending with their reasons.
 | iref_edge_ready | ready/storage during the same edges | at least 0.95 | 0.996 | 0.996 | 0.997 | iref_edge, a5e7d9d |
 | pg_load_shunt (stretch) | limiter shunt below 2.55 V, 10 kohm on PG | at most 10 uA | 3.3 mA | 2.9 uA | 8.8 mA | pg_load, a5e7d9d |
 
-The efficiency benches give no PCE, because the committed preset comes from a single 8 us round of
-`make settle` in which cbias started from estimated nodes, and storage is still rising at the end of the
-1.5 us run (doc/chain_settle.md). The percentages in brackets are the last window's load power over the
+pce_m14dbm and vstor_m20dbm are missed at every corner. The efficiency benches print no PCE, because the
+committed preset comes from a single 8 us round of `make settle` in which cbias started from estimated nodes,
+and storage is still rising at the end of the 1.5 us run (doc/chain_settle.md). The percentages in brackets are the last window's load power over the
 available power, printed for the record and not a figure of the row. The longer runs with an ideal sink
 current ended at 10.6, 11.0 and 12.3% and still falling, because the bottom four or five stages lose their
 compensation and their DC steps (doc/chain_settle.md, pending bottom_stage_pull). At -20 dBm cbias's detector
@@ -62,6 +62,9 @@ does not fire, the sinks stay off and storage stays near 0.14 to 0.47 V. The sta
 gate of an empty chain needs its hold node below VSS (doc/failures/chain_start_empty.md). The model is not
 built, so model_pce has no figure. The quiescent figure is the whole chip's current from storage at 2.5 V with
 no RF and VOUT unloaded, the rectifier's reverse current and cbias's nano bias included.
+
+pg_rise, pg_hyst, pg_rise_mc and pg_hyst_mc are read on the pgood bench's 0.7 V/ms storage sweep (1.4 to
+2.1 V in 1 ms and back), so the comparator's delay is included.
 
 The pgood block carries a 50 pF reservoir on storage, so that PG's own 5 pF edge does not pull a bare storage
 pad below the falling threshold (doc/failures/pg_edge_storage_dip.md). The TM pull-down is a long sg13_hv NMOS
