@@ -142,22 +142,23 @@ Run the tests (the Tcl measurement tests, then `signoff run` on every configurat
     make test
 
 `.ci/run` installs what is missing, calls `make test` and prints the user and system time of the whole run.
-The `.ci/run` of revision 6335769, from a fresh clone with an empty HOME and a copy of the shared folder beside it,
-took 2553 s (43 minutes) on 8 cores, ended SIGNOFF OPEN (29 of 37 spec items passed, every failure on the
-pending list) and used 304 CPU-minutes (user and system time from `time`; the script's own CPU line read zero
-in that run and was mended after it). That is over the 200 CPU-minutes that CI may use, so a 2-core machine
-would need about two and a half hours. The chain runs at about 200 CPU-s per simulated microsecond (418 s for
-2.1 us of pce_m14 at typical, one run alone), the chip with the PMU at about 7 minutes per microsecond when the
-machine is full. The minutes below are the wall clock of each bench's runs in that CI with eight runs sharing
-eight cores, so they are close to CPU time.
+The `.ci/run` of revision 011114b, from a fresh clone with an empty HOME and a copy of the shared folder beside it,
+took 4933 s (82 minutes) on 8 cores, ended SIGNOFF OPEN (29 of 37 spec items passed, every failure on the
+pending list) and used 596.6 CPU-minutes by its own CPU line. That is three times the 200 CPU-minutes that CI
+may use, so a 2-core machine would need about five hours. The same decks ran in 43 minutes and 304 CPU-minutes
+on the host of the `.ci/run` of 6335769; on the host of 011114b every bench ran about twice as long, which is
+why the limiter bench, like pce_m14, vstor_m20 and harvest, may run for 100 minutes. The chain runs at about
+200 CPU-s per simulated microsecond (418 s for 2.1 us of pce_m14 at typical, one run alone, on the earlier
+host). The minutes below are each bench's longest run in the CI of 011114b, from the creation of its log to
+the log's last write, with eight runs sharing eight cores, so they are close to CPU time.
 
 | Bench | Runs | Minutes, longest run | Why |
 |---|---|---|---|
-| harvest | 3 | about 35 | 4 us of the chip, PG never rose, so no run stopped early |
-| limiter | 3 | about 25 | 2.6 us of the chip at 0 dBm |
-| start | 3 | about 10 | 2 us of the rectifier and cbias from empty storage |
-| pce_m14, vstor_m20 | 6 | about 8 | 1.5 us of the rectifier and cbias |
-| cbias | 3 | about 5 | RF cases of cbias alone with 24 sinks |
+| harvest | 3 | about 73 | 4 us of the chip, PG never rose, so no run stopped early |
+| limiter | 3 | about 57 | 2.6 us of the chip at 0 dBm |
+| start | 3 | about 22 | 2 us of the rectifier and cbias from empty storage |
+| pce_m14, vstor_m20 | 6 | about 16 | 1.5 us of the rectifier and cbias |
+| cbias | 3 | about 10 | RF cases of cbias alone with 24 sinks |
 | pgood and the other PMU benches, leakage, cbias_idle | about 100 | under 2 each | no RF |
 
 The harvest and limiter benches are the ones to shorten. harvest ends at its event once the chain holds its
