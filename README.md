@@ -54,8 +54,9 @@ Rows that are not met stand in signoff/pending with their reasons.
 
 pce_m14dbm and vstor_m20dbm are missed at every corner. The efficiency benches print no PCE, because the
 committed preset comes from a single 8 us round of `make settle` in which cbias started from estimated nodes,
-and storage is still rising at the end of the 1.5 us run (doc/chain_settle.md). The percentages in brackets are the last window's load power over the
-available power, printed for the record and not a figure of the row. The longer runs with an ideal sink
+and storage is still rising at the end of the 1.5 us run (doc/chain_settle.md). The percentages in brackets
+are the last window's load power over the available power, printed for the record and not a figure of the
+row. The longer runs with an ideal sink
 current ended at 10.6, 11.0 and 12.3% and still falling, because the bottom four or five stages lose their
 compensation and their DC steps (doc/chain_settle.md, pending bottom_stage_pull). At -20 dBm cbias's detector
 does not fire, the sinks stay off and storage stays near 0.14 to 0.47 V. The start row fails because every
